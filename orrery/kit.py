@@ -1,0 +1,129 @@
+"""The one place that knows the kit: paths, corners, device names, tool environment.
+
+Everything else asks this module; nothing else hard-codes a kit path.
+"""
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+PDK = "ihp-sg13g2"
+REPO = Path(__file__).resolve().parent.parent
+BUILD = REPO / "build"
+
+
+class NoKit(RuntimeError):
+    """The process kit is not installed where $PDK_ROOT says."""
+
+
+def pdk_root() -> Path:
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not (root / PDK / "libs.tech").is_dir():
+        raise NoKit(f"nokit: {root / PDK} not found (set PDK_ROOT to the folder holding {PDK})")
+    return root
+
+
+def pdk_dir() -> Path:
+    return pdk_root() / PDK
+
+
+def tech(*parts: str) -> Path:
+    return pdk_dir() / "libs.tech" / Path(*parts)
+
+
+# --- tools -------------------------------------------------------------------
+def spiceinit() -> Path:
+    return tech("ngspice", ".spiceinit")
+
+
+def models_dir() -> Path:
+    return tech("ngspice", "models")
+
+
+def xschemrc() -> Path:
+    return tech("xschem", "xschemrc")
+
+
+def klayout_path() -> Path:
+    return tech("klayout")
+
+
+def drc_script() -> Path:
+    return tech("klayout", "tech", "drc", "run_drc.py")
+
+
+def lvs_script() -> Path:
+    return tech("klayout", "tech", "lvs", "run_lvs.py")
+
+
+def magicrc() -> Path:
+    return tech("magic", f"{PDK}.magicrc")
+
+
+def kit_python() -> str:
+    """The Python with the klayout module that the kit's run_drc.py / run_lvs.py want."""
+    return os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+
+def tool_env(run_dir: Path | None = None) -> dict[str, str]:
+    """Environment for every kit tool: PDK set here (the machine default is sky130A)."""
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(pdk_root())
+    env["PDK"] = PDK
+    env["KLAYOUT_PATH"] = str(klayout_path())
+    env["OMP_NUM_THREADS"] = "1"
+    if run_dir is not None:
+        env["TMPDIR"] = str(run_dir)  # the PCell library writes temporaries here
+    return env
+
+
+# --- devices -----------------------------------------------------------------
+NMOS_LV = "sg13_lv_nmos"
+PMOS_HV = "sg13_hv_pmos"
+VARICAP = "sg13_hv_svaricap"
+CMIM = "cap_cmim"
+INDUCTOR = "inductor"  # LVS model name of the inductor2 PCell
+
+VDD = 1.2  # V, core supply
+VTUNE_RANGE = (0.0, 2.4)  # V, varactor control: 0 .. 2*VDD, the switches' rail
+
+
+# --- corners -----------------------------------------------------------------
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    mos: str  # section of cornerMOSlv.lib / cornerMOShv.lib (hv carries the varactor)
+    cap: str  # section of cornerCAP.lib
+    res: str  # section of cornerRES.lib (tap resistors)
+    temp: float  # degC
+    vdd: float = VDD
+
+    def spice_lib_lines(self) -> str:
+        return "\n".join(
+            [
+                f".lib cornerMOSlv.lib {self.mos}",
+                f".lib cornerMOShv.lib {self.mos}",
+                f".lib cornerCAP.lib {self.cap}",
+                f".lib cornerRES.lib {self.res}",
+                f".temp {self.temp:g}",
+                f".param vdd={self.vdd:g}",
+            ]
+        )
+
+
+CORNERS: dict[str, Corner] = {
+    c.name: c
+    for c in (
+        Corner("tt", "mos_tt", "cap_typ", "res_typ", 27.0),
+        Corner("ss", "mos_ss", "cap_wcs", "res_wcs", 125.0),
+        Corner("ff", "mos_ff", "cap_bcs", "res_bcs", -40.0),
+    )
+}
+
+
+def corner(name: str) -> Corner:
+    try:
+        return CORNERS[name]
+    except KeyError:
+        raise ValueError(f"unknown corner {name!r}; expected one of {sorted(CORNERS)}") from None
