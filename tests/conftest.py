@@ -1,0 +1,37 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO))
+
+from orrery import kit  # noqa: E402
+
+CI = kit.BUILD / "ci"
+
+
+@pytest.fixture(scope="session")
+def need_kit():
+    """In CI a missing kit is a failure, reported as nokit."""
+    try:
+        return kit.pdk_root()
+    except kit.NoKit as e:
+        pytest.fail(str(e))
+
+
+@pytest.fixture(scope="session")
+def flow_result(need_kit):
+    """The whole main job, once, in build/ci (the committed report is not touched)."""
+    from orrery import flow
+    return flow.run(CI / "main", write_report=False)
+
+
+def record(name: str, data: dict) -> None:
+    """Results the CI summary prints after the tests (build/ci/<name>.json)."""
+    CI.mkdir(parents=True, exist_ok=True)
+    path = CI / f"{name}.json"
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data, indent=1))
+    tmp.replace(path)
