@@ -18,6 +18,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit, layout, measure, netlist, report, spec
+from .netlist import spice_number
 from signoff import drc, extract, guard_ring, lvs
 
 SCHEMATIC = kit.REPO / "design" / "core" / "lc_core.sch"
@@ -51,10 +52,12 @@ def run(out: Path = kit.BUILD / "main", write_report: bool = True) -> Result:
     if out.exists():  # every run starts from nothing: no stale result can survive a failure
         shutil.rmtree(out)
     out.mkdir(parents=True)
-    t0 = time.time()
+    last = [time.time()]
 
     def step(name):
-        res.seconds[name] = round(time.time() - t0 - sum(res.seconds.values()), 1)
+        now = time.time()
+        res.seconds[name] = round(now - last[0], 1)
+        last[0] = now
         print(f"[orrery] {name} done ({res.seconds[name]} s)", flush=True)
 
     sim_net = netlist.netlist(SCHEMATIC, out / "netlist")
@@ -103,7 +106,9 @@ def run(out: Path = kit.BUILD / "main", write_report: bool = True) -> Result:
 
     s = spec.load()
     verdicts = spec.check(s, res.meas)
-    summary = {"drc": res.drc, "lvs": list(res.lvs), "guard_ring": list(res.guard),
+    coil = next(d for d in netlist.subckt_devices(cdl).values() if d["model"] == kit.INDUCTOR)
+    summary = {"coil": {k: spice_number(coil[k]) for k in ("w", "s", "d")} | {"nr_r": int(coil["nr_r"])},
+               "drc": res.drc, "lvs": list(res.lvs), "guard_ring": list(res.guard),
                "size_um": list(res.size_um), "meas": res.meas, "seconds": res.seconds}
     write_atomic(out / "results.json", json.dumps(summary, indent=1))
     if write_report:

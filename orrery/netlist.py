@@ -30,6 +30,18 @@ def netlist(sch: Path, out_dir: Path, lvs: bool = False) -> Path:
     return out
 
 
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text: str) -> float:
+    """'2.1u' -> 2.1e-06; '10' -> 10.0."""
+    t = text.strip().lower()
+    for suffix in sorted(_SCALE, key=len, reverse=True):
+        if t.endswith(suffix):
+            return float(t[: -len(suffix)]) * _SCALE[suffix]
+    return float(t)
+
+
 def subckt_devices(netlist_file: Path) -> dict[str, dict[str, str]]:
     """Device lines of a flat .subckt netlist: {instance: {'model':..., 'nets': [...], params}}."""
     devices: dict[str, dict] = {}

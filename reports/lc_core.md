@@ -6,6 +6,10 @@ Sign-off: DRC 0 violations (kit deck, all rules and extra rules, density off
 until a finished tile); LVS match; guard ring
 closed. Core size 26.4 um x 24.7 um.
 
+Tank coils: two inductor2 PCells (w 10 um, s 2.1 um, d 100 um, 1 turn(s)), simulated with our
+lumped model (models/inductor.lib, orrery/inductor.py): L 256.4 pH,
+series R 2.20 ohm at 20 GHz, Q = wL/R 14.7 at 20 GHz, Cox 40.4 fF.
+
 Benches: benches/core_tran.spice (vtune 1.2 V) and benches/core_tune.spice (vtune 0 to 2.4 V
 in 0.4 V steps), 16 ns transient at 0.5 ps maximum step, measured over 10-16 ns.
 VDD 1.2 V, Iref 250 uA (drawn from VDD and counted in the power).
