@@ -203,11 +203,12 @@ def dboxes(reg: pya.Region) -> list[pya.DBox]:
 # CDL: device sizes and roles, found from connectivity (not instance names)
 # ---------------------------------------------------------------------------------------
 def um(v: str, what: str) -> float:
-    m = re.fullmatch(r"([-+0-9.eE]+)\s*([munpf]?)", str(v).strip())
-    if not m:
-        raise LayoutError(f"CDL: cannot read value {v!r} for {what}")
-    scale = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6, "f": 1e-9}[m.group(2)]
-    return float(m.group(1)) * scale  # a bare number is metres (SPICE)
+    from orrery.netlist import spice_value  # read_cdl has put the repo on sys.path
+
+    try:
+        return spice_value(v) * 1e6  # SPICE metres -> um
+    except ValueError:
+        raise LayoutError(f"CDL: cannot read value {v!r} for {what}") from None
 
 
 def read_cdl(path: Path) -> dict:

@@ -7,7 +7,6 @@ box (um) zooms to a window (default: the whole top cell).  Writes to a temp name
 renames, so a half-written PNG never sits under the final name.
 """
 import os
-import sys
 from pathlib import Path
 
 import pya

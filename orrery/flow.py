@@ -10,7 +10,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import shutil
 import sys
 import time
@@ -18,7 +17,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit, layout, measure, netlist, report, spec
-from .netlist import spice_number
+from . import write_atomic
+from .netlist import spice_value
 from signoff import drc, extract, guard_ring, lvs
 
 SCHEMATIC = kit.REPO / "design" / "core" / "lc_core.sch"
@@ -38,12 +38,6 @@ class Result:
     meas: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)
     size_um: tuple = ()
-
-
-def write_atomic(path: Path, text: str) -> None:
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(text)
-    os.replace(tmp, path)
 
 
 def run(out: Path = kit.BUILD / "main", write_report: bool = True) -> Result:
@@ -107,7 +101,7 @@ def run(out: Path = kit.BUILD / "main", write_report: bool = True) -> Result:
     s = spec.load()
     verdicts = spec.check(s, res.meas)
     coil = next(d for d in netlist.subckt_devices(cdl).values() if d["model"] == kit.INDUCTOR)
-    summary = {"coil": {k: spice_number(coil[k]) for k in ("w", "s", "d")} | {"nr_r": int(coil["nr_r"])},
+    summary = {"coil": {k: spice_value(coil[k]) for k in ("w", "s", "d")} | {"nr_r": int(coil["nr_r"])},
                "drc": res.drc, "lvs": list(res.lvs), "guard_ring": list(res.guard),
                "size_um": list(res.size_um), "meas": res.meas, "seconds": res.seconds}
     write_atomic(out / "results.json", json.dumps(summary, indent=1))

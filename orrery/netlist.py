@@ -1,6 +1,7 @@
 """xschem in batch: schematic -> simulation netlist (X-prefixed) or CDL for LVS."""
 from __future__ import annotations
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -30,16 +31,17 @@ def netlist(sch: Path, out_dir: Path, lvs: bool = False) -> Path:
     return out
 
 
-_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
-def spice_number(text: str) -> float:
-    """'2.1u' -> 2.1e-06; '10' -> 10.0."""
-    t = text.strip().lower()
-    for suffix in sorted(_SCALE, key=len, reverse=True):
-        if t.endswith(suffix):
-            return float(t[: -len(suffix)]) * _SCALE[suffix]
-    return float(t)
+def spice_value(text: str) -> float:
+    """'2.38u' -> 2.38e-6 ; '5.4f' -> 5.4e-15 ; '10' -> 10.0 (unit letters after the scale ignored)."""
+    m = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*\s*",
+                     str(text).lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * SCALE.get(m.group(2) or "", 1.0)
 
 
 def subckt_devices(netlist_file: Path) -> dict[str, dict[str, str]]:

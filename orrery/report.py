@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import kit, spec
+from . import kit, spec, write_atomic
 from .inductor import Inductor2
 
 REPORTS = kit.REPO / "reports"
@@ -90,11 +90,7 @@ VDD 1.2 V, Iref 250 uA (drawn from VDD and counted in the power).
 {spec.render(s, verdicts)}
 ```
 """
-    out = REPORTS / "lc_core.md"
-    tmp = out.with_name(out.name + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(out)
-    return out
+    return write_atomic(REPORTS / "lc_core.md", text)
 
 
 def ci_summary(ci_dir: Path) -> str:

@@ -55,9 +55,8 @@ def run_kit_deck(script: Path, args: list[str], run_dir: Path, step: str, topcel
 def write_summary(run_dir: Path, step: str, summary: dict) -> dict:
     """run_dir/<step>_summary.json, through a temporary name (no half-written result)."""
     import json
-    import os
 
-    tmp = run_dir / f"{step}_summary.json.tmp"
-    tmp.write_text(json.dumps(summary, indent=1))
-    os.replace(tmp, run_dir / f"{step}_summary.json")
+    from orrery import write_atomic
+
+    write_atomic(run_dir / f"{step}_summary.json", json.dumps(summary, indent=1))
     return summary

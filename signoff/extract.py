@@ -32,7 +32,6 @@ import argparse
 import hashlib
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -43,7 +42,8 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parent.parent
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
-from orrery import kit  # noqa: E402
+from orrery import kit, write_atomic  # noqa: E402
+from orrery.netlist import SCALE, spice_value  # noqa: E402
 
 TCL = Path(__file__).resolve().parent / "magic_extract.tcl"
 RUN_MARK = ".orrery_extract_run"
@@ -58,22 +58,9 @@ class ExtractError(RuntimeError):
 
 
 # --------------------------------------------------------------------------- small helpers
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-           "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-def spice_value(text: str) -> float:
-    """'2.38u' -> 2.38e-6 ; '5.4f' -> 5.4e-15 ; '10' -> 10.0 (unit letters after the scale ignored)."""
-    m = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*\s*",
-                     str(text).lower())
-    if not m:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(m.group(1)) * _SUFFIX.get(m.group(2) or "", 1.0)
-
-
 def fmt(value: float, unit: str) -> str:
     """SPICE number with a fixed scale letter: fmt(1.2e-5,'u') -> '12u'."""
-    scale = _SUFFIX[unit]
+    scale = SCALE[unit]
     return f"{value / scale:.6g}{unit}"
 
 
@@ -96,12 +83,6 @@ def _fresh_dir(run_dir: Path) -> None:
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     (run_dir / RUN_MARK).write_text("made by signoff/extract.py; wiped on the next run\n")
-
-
-def _atomic_write(path: Path, text: str) -> None:
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(text)
-    os.replace(tmp, path)
 
 
 def _run(step: str, cmd: list[str], cwd: Path, env: dict, log: Path):
@@ -693,8 +674,8 @@ def extract(gds: Path, top: str, sch_netlist: Path, run_dir: Path,
         "node_cap_to_substrate_fF": {n: round(v * 1e15, 4) for n, v in sorted(csub.items(), key=lambda x: -x[1])},
         "schematic_differences": diffs, "renamed_nets": rename, "netlist": str(out),
     }
-    _atomic_write(run_dir / "report.json", json.dumps(report, indent=1))
-    _atomic_write(out, "\n".join(lines) + "\n")
+    write_atomic(run_dir / "report.json", json.dumps(report, indent=1))
+    write_atomic(out, "\n".join(lines) + "\n")
     return out
 
 

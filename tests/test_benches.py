@@ -1,7 +1,7 @@
 """A bench that fails to run or to produce its measurement fails, and says where."""
 import pytest
 
-from orrery import kit, measure, ngspice
+from orrery import measure, ngspice
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 

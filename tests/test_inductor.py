@@ -1,6 +1,5 @@
 """models/inductor.lib (SPICE) and orrery/inductor.py (Python) are the same model:
 drive the subcircuit in ngspice at 20 GHz and hold its impedance to the Python figures."""
-import cmath
 import math
 import shutil
 import subprocess
