@@ -6,9 +6,22 @@ PY := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test clean venv
+.PHONY: all core hand sweep test clean venv
+# the core from schematic to extracted sign-off, then the hand analysis and the model report
 all: $(VENV)/.installed
 	$(PY) -m orrery.flow
+	$(PY) -m orrery.hand
+
+core: $(VENV)/.installed
+	$(PY) -m orrery.flow
+
+# needs the core's results (build/main/results.json): reports/hand_analysis.md, coupled_model.md
+hand: $(VENV)/.installed
+	$(PY) -m orrery.hand
+
+# the longer model-against-transient sweep: reports/coupled_sweep.md
+sweep: $(VENV)/.installed
+	$(PY) -m orrery.coupled_sweep
 
 test: $(VENV)/.installed
 	rm -rf build/ci

@@ -7,6 +7,7 @@ files and our inductor model.
 from __future__ import annotations
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -44,8 +45,13 @@ def kit_fixups(dut_text: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def prepare(run_dir: Path, bench: str, dut: Path, corner: kit.Corner) -> Path:
-    """Fill a fresh run folder; returns the bench path inside it."""
+def prepare(run_dir: Path, bench: str, corner: kit.Corner | None, dut: Path | None = None,
+            support: tuple[str, ...] = BENCH_SUPPORT) -> Path:
+    """Fill a fresh run folder; returns the bench path inside it.
+
+    corner=None is a bench without the kit (behavioural model benches): no .spiceinit and
+    no corner.spice. dut=None is a bench that instantiates no design netlist.
+    """
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
@@ -53,16 +59,18 @@ def prepare(run_dir: Path, bench: str, dut: Path, corner: kit.Corner) -> Path:
     src = BENCHES / bench
     if not src.is_file():
         raise BenchError(f"no bench {src}")
-    for name in (bench, *BENCH_SUPPORT):
-        shutil.copy(BENCHES / name, run_dir / name)
+    for name in (bench, *support):
+        shutil.copy(BENCHES / name, run_dir / Path(name).name)
     for model in MODELS:
         shutil.copy(model, run_dir / model.name)
-    shutil.copy(kit.spiceinit(), run_dir / ".spiceinit")
-    dut_text = Path(dut).read_text()
-    (run_dir / "dut.spice").write_text(dut_text)
-    (run_dir / "corner.spice").write_text(f"* corner {corner.name}\n{corner.spice_lib_lines()}\n")
+    if corner is not None:
+        shutil.copy(kit.spiceinit(), run_dir / ".spiceinit")
+        (run_dir / "corner.spice").write_text(f"* corner {corner.name}\n{corner.spice_lib_lines()}\n")
+    dut_text = Path(dut).read_text() if dut is not None else ""
+    if dut is not None:
+        (run_dir / "dut.spice").write_text(dut_text)
     (run_dir / "kit_fixups.ngs").write_text(kit_fixups(dut_text))
-    return run_dir / bench
+    return run_dir / Path(bench).name
 
 
 def parse_results(text: str) -> list[dict[str, float]]:
@@ -82,21 +90,38 @@ def parse_results(text: str) -> list[dict[str, float]]:
     return rows
 
 
-def run(run_dir: Path, bench: str, dut: Path, corner: kit.Corner, expect: int) -> list[dict[str, float]]:
-    """Run `bench` on `dut` at `corner`; return `expect` RESULT rows or raise BenchError."""
-    deck = prepare(run_dir, bench, dut, corner)
-    res = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                         env=kit.tool_env(deck.parent), capture_output=True, text=True)
+def execute(deck: Path, expect: int | None = None, nan_ok: tuple[str, ...] = ("f0",),
+            what: str = "", needs_kit: bool = True) -> list[dict[str, float]]:
+    """Run `ngspice -b deck` in the deck's folder (one thread; PDK set); return its RESULT rows.
+
+    needs_kit=False is a deck of ideal and behavioural elements only: it runs without the kit.
+
+    Raises BenchError naming the run folder and its ngspice.log when ngspice fails, when the
+    number of RESULT rows is not `expect` (if given), or on a NaN in a field not in nan_ok.
+    """
+    deck = Path(deck)
+    what = what or deck.name
+    env = kit.tool_env(deck.parent) if needs_kit else dict(os.environ, OMP_NUM_THREADS="1")
+    res = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
+                         capture_output=True, text=True)
     log = deck.parent / "ngspice.log"
     log.write_text(res.stdout + "\n--- stderr ---\n" + res.stderr)
     try:
         rows = parse_results(res.stdout)
     except BenchError as e:
-        raise BenchError(f"{bench} at {corner.name}: {e}; see {log}") from None
-    if res.returncode != 0 or len(rows) != expect:
-        raise BenchError(f"{bench} at {corner.name} in {deck.parent}: exit {res.returncode}, "
-                         f"{len(rows)} of {expect} results; see {log}")
+        raise BenchError(f"{what}: {e}; see {log}") from None
+    if res.returncode != 0 or (expect is not None and len(rows) != expect):
+        raise BenchError(f"{what} in {deck.parent}: exit {res.returncode}, "
+                         f"{len(rows)} of {expect if expect is not None else 'any'} results; see {log}")
     for r in rows:
-        if any(math.isnan(v) for k, v in r.items() if k != "f0"):
-            raise BenchError(f"{bench} at {corner.name}: NaN measurement {r}; see {log}")
+        if any(math.isnan(v) for k, v in r.items() if k not in nan_ok):
+            raise BenchError(f"{what}: NaN measurement {r}; see {log}")
     return rows
+
+
+def run(run_dir: Path, bench: str, dut: Path | None, corner: kit.Corner | None, expect: int,
+        support: tuple[str, ...] = BENCH_SUPPORT) -> list[dict[str, float]]:
+    """Run `bench` on `dut` at `corner`; return `expect` RESULT rows or raise BenchError."""
+    deck = prepare(run_dir, bench, corner, dut, support)
+    where = f"{bench} at {corner.name}" if corner is not None else bench
+    return execute(deck, expect, what=where, needs_kit=corner is not None)

@@ -111,9 +111,33 @@ def ci_summary(ci_dir: Path) -> str:
         d = json.loads(f.read_text())
         says = d["says"] if isinstance(d["says"], str) else json.dumps(d["says"])
         out.append(f"  {f.stem[6:]:14} {'caught' if d['caught'] else 'NOT CAUGHT'} by {d['check']}: {says[:160]}")
+    out += ["", *coupled_summary(Path(ci_dir))]
     s = spec.load()
     out += ["", spec.render(s, spec.check(s, r["meas"]))]
     return "\n".join(out)
+
+
+def coupled_summary(ci_dir: Path) -> list[str]:
+    """The hand analysis and the model-against-transient errors, as the tests recorded them."""
+    import json
+
+    from .coupled_check import Case
+    from .model_report import errors
+
+    out = []
+    hand = ci_dir / "hand.json"
+    out += json.loads(hand.read_text())["summary"].splitlines() if hand.is_file() else ["HAND ANALYSIS: not run"]
+    cpl = ci_dir / "coupled.json"
+    if not cpl.is_file():
+        return out + ["MODEL AGAINST TRANSIENTS: not run"]
+    groups = {k: [Case(**c) for c in v] for k, v in json.loads(cpl.read_text()).items()}
+    out.append("MODEL AGAINST TRANSIENTS (behavioural cores, Q 10)")
+    for k, cases in groups.items():
+        e, p = errors(cases), errors(cases, "phasor")
+        out.append(f"  {k:5}: worst theta error {e['theta_deg']:.2f} deg ({e['theta_rel'] * 100:.1f} %; "
+                   f"phasor solve {p['theta_deg']:.2f} deg, {p['theta_rel'] * 100:.1f} %), "
+                   f"a {e['amp']:.4f}; lock agreed {e['lock_agree']}/{e['cases']}")
+    return out
 
 
 if __name__ == "__main__":

@@ -12,8 +12,9 @@ from . import kit
 SPEC = kit.REPO / "spec" / "orrery_spec.toml"
 KINDS = {"min", "max", "band"}
 CLASSES = {"binding", "stretch"}
-REQUIRED = ("id", "parameter", "class", "kind", "unit", "limit", "brief", "corners",
-            "conditions", "view", "bench", "measure")
+REQUIRED = ("id", "parameter", "class", "kind", "unit", "limit", "brief", "brief_limit", "frozen",
+            "analysis", "corners", "conditions", "view", "bench", "measure")
+DB_PER_FACTOR_2 = 6.02  # a limit in dB may move by 6 dB, the brief's "factor of 2 at most"
 
 
 class SpecError(ValueError):
@@ -37,7 +38,14 @@ class Row:
     band_lo: float = 0.0
     band_hi: float = 0.0
     f_ref: float = 0.0
+    brief_limit: float = 0.0
+    frozen: bool = False
+    analysis: str = ""
     reason: str = ""
+
+    @property
+    def changed(self) -> bool:
+        return self.limit != self.brief_limit
 
 
 @dataclass
@@ -64,8 +72,12 @@ def load(path: Path = SPEC) -> Spec:
             raise SpecError(f"{where}: kind {raw['kind']!r}, expected one of {sorted(KINDS)}")
         if raw["class"] not in CLASSES:
             raise SpecError(f"{where}: class {raw['class']!r}, expected one of {sorted(CLASSES)}")
-        if not isinstance(raw["limit"], (int, float)):
-            raise SpecError(f"{where}: limit {raw['limit']!r} is not a number")
+        for key in ("limit", "brief_limit"):
+            if isinstance(raw[key], bool) or not isinstance(raw[key], (int, float)):
+                raise SpecError(f"{where}: {key} {raw[key]!r} is not a number")
+        if not isinstance(raw["frozen"], bool):
+            raise SpecError(f"{where}: frozen {raw['frozen']!r}, expected true or false")
+        _check_change(where, raw)
         for c in raw["corners"]:
             if c not in kit.CORNERS:
                 raise SpecError(f"{where}: corner {c!r} unknown; expected one of {sorted(kit.CORNERS)}")
@@ -84,10 +96,32 @@ def load(path: Path = SPEC) -> Spec:
                         corners=tuple(raw["corners"]), conditions=raw["conditions"], view=raw["view"],
                         bench=raw["bench"], measure=raw["measure"],
                         band_lo=float(raw.get("band_lo", 0)), band_hi=float(raw.get("band_hi", 0)),
-                        f_ref=float(raw.get("f_ref", 0)), reason=raw.get("reason", "")))
+                        f_ref=float(raw.get("f_ref", 0)), brief_limit=float(raw["brief_limit"]),
+                        frozen=raw["frozen"], analysis=raw["analysis"], reason=raw.get("reason", "")))
     if not rows:
         raise SpecError(f"{path}: no [[row]] entries")
     return Spec(released=data["released"], rows=rows)
+
+
+def _check_change(where: str, raw: dict) -> None:
+    """A limit may leave the brief's figure once, for a written reason, by a factor of 2 at
+    most (6 dB for a figure in dB); an unchanged limit carries no reason."""
+    lim, brief, reason = raw["limit"], raw["brief_limit"], str(raw.get("reason", "")).strip()
+    if lim == brief:
+        if reason:
+            raise SpecError(f"{where}: 'reason' given but limit {lim} equals the brief's {brief}")
+        return
+    if not reason:
+        raise SpecError(f"{where}: limit {lim} differs from the brief's {brief} without a 'reason'")
+    if "dB" in raw["unit"]:
+        ok = abs(lim - brief) <= DB_PER_FACTOR_2
+        allowed = f"within {DB_PER_FACTOR_2} dB of {brief}"
+    else:
+        ok = brief != 0 and 0.5 <= lim / brief <= 2.0
+        allowed = f"between {brief / 2:g} and {brief * 2:g}"
+    if not ok:
+        raise SpecError(f"{where}: limit {lim} moves more than a factor of 2 from the brief's {brief} "
+                        f"(expected {allowed})")
 
 
 # --- judging -------------------------------------------------------------------------
@@ -192,8 +226,12 @@ def render(spec: Spec, verdicts: list[Verdict]) -> str:
             cells.append(f"{_fmt(v.values.get(c)):>8} [{_fmt(v.other.get(c)):>6}]")
         out.append(f"{r.id:18} {r.cls:8} {lim:>17} {r.brief:>22} " + " ".join(f"{x:>17}" for x in cells)
                    + f"  {v.status}")
-        if r.reason:
-            out.append(f"{'':18} limit changed from the brief's figure: {r.reason}")
+        if r.changed:
+            out.append(f"{'':18} limit changed from the brief's {r.brief_limit:g} {r.unit}: {r.reason}")
+    frozen = sum(v.row.frozen for v in verdicts)
+    changed = [v.row.id for v in verdicts if v.row.changed]
+    out.append(f"FROZEN: {frozen} of {len(verdicts)} rows; limits changed from the brief: "
+               f"{', '.join(changed) if changed else 'none'} (hand analysis: reports/hand_analysis.md)")
     out.append("")
     um = unmet(verdicts)
     out.append(f"UNMET LIST ({len(um)} rows; released = {str(spec.released).lower()}; "

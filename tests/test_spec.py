@@ -77,3 +77,52 @@ def test_bad_spec_names_file_and_field(tmp_path, text, needle):
     with pytest.raises(spec.SpecError) as e:
         spec.load(p)
     assert str(p) in str(e.value) and needle in str(e.value)
+
+
+def test_every_row_frozen_with_the_brief_beside_it():
+    s = spec.load()
+    for r in s.rows:
+        assert r.frozen, f"{r.id} not frozen"
+        assert r.analysis, f"{r.id}: no hand analysis"
+        assert r.changed == bool(r.reason), r.id
+    text = spec.render(s, spec.check(s, {}))
+    assert f"FROZEN: {len(s.rows)} of {len(s.rows)} rows" in text
+
+
+def _write_row(tmp_path, **over):
+    """The core_power row (or core_fom with unit dB) with fields overridden, as a spec file."""
+    over = dict(over)
+    rid = over.pop("rid", "core_power")
+    base = next(r for r in spec.load().rows if r.id == rid)
+    raw = {"id": base.id, "parameter": base.parameter, "class": base.cls, "kind": base.kind,
+           "unit": base.unit, "limit": base.limit, "brief": base.brief, "brief_limit": base.brief_limit,
+           "frozen": True, "analysis": "x", "corners": list(base.corners), "conditions": base.conditions,
+           "view": base.view, "bench": base.bench, "measure": base.measure}
+    raw.update(over)
+    body = "\n".join(f"{k} = {json.dumps(v)}" for k, v in raw.items() if v is not None)
+    p = tmp_path / "row.toml"
+    p.write_text(f"released = false\n[[row]]\n{body}\n")
+    return p
+
+
+@pytest.mark.parametrize("over, needle", [
+    ({"limit": 20.0, "reason": "r"}, None),                          # x2: the most allowed
+    ({"limit": 20.01, "reason": "r"}, "factor of 2"),                # just past x2
+    ({"limit": 5.0, "reason": "r"}, None),                           # /2
+    ({"limit": 4.99, "reason": "r"}, "factor of 2"),                 # just past /2
+    ({"limit": 12.0}, "without a 'reason'"),                         # changed, no reason
+    ({"reason": "because"}, "equals the brief"),                     # reason, no change
+    ({"frozen": "yes"}, "frozen"),
+    ({"brief_limit": "10 mW"}, "brief_limit"),
+    ({"rid": "core_fom", "limit": -176.0, "reason": "r"}, None),     # 6 dB: allowed
+    ({"rid": "core_fom", "limit": -175.95, "reason": "r"}, "factor of 2"),
+    ({"rid": "core_fom", "limit": -188.03, "reason": "r"}, "factor of 2"),
+])
+def test_limit_moves_once_by_a_factor_of_2_at_most(tmp_path, over, needle):
+    p = _write_row(tmp_path, **over)
+    if needle is None:
+        assert spec.load(p).rows[0].changed
+    else:
+        with pytest.raises(spec.SpecError, match=needle) as e:
+            spec.load(p)
+        assert str(p) in str(e.value)

@@ -7,12 +7,19 @@ global) tolerates tank mismatch best, with a coupled-oscillator model, transisto
 benches, laid-out and extracted views, Monte Carlo with trim, and a measured answer; then
 it hands the winner over (symbol, LEF, Verilog-A phase model, datasheet).
 
-Today it holds the spine: one LC core (`lc_core`) from schematic to extracted sign-off.
+Today it holds the spine, one LC core (`lc_core`) from schematic to extracted sign-off; the
+coupled-oscillator model (two cores in closed form, N cores as a network, a phasor solve),
+checked against behavioural transients; and the hand analysis, from numbers measured on the
+kit, that froze every row of the spec table.
 
 ## Two commands
 
     make          # the main job
     make test     # the tests (what .ci/run calls)
+
+and, for a designer who wants one part: `make core` (the core's flow alone), `make hand` (the
+hand analysis and the model report, after `make core`), `make sweep` (the longer
+model-against-transient sweep, about 15 s on 8 cores: reports/coupled_sweep.md).
 
 Both first make `.venv` from the pinned `requirements.txt` (Python 3.11). They need the
 tools of this machine kind on PATH (xschem, ngspice 45, KLayout, Magic) and the IHP kit at
@@ -27,18 +34,30 @@ the measured figures per corner, the spec table and the ONE unmet list, and rewr
 `reports/lc_core.md` and `reports/lc_core_tuning.png`. Run folders land in `build/main/`
 (one per bench and corner; each can be rerun by hand with `ngspice -b <bench>`).
 
-`make test` runs pytest: the spec checker, the inductor model against ngspice, the whole
-flow in `build/ci/`, and the planted faults (each must be caught), then prints the table.
+Then it runs the hand analysis (`orrery/hand.py`: the kit benches of the tank, its parts, the
+pair's noise and the switch's Ron; Leeson and FoM estimates; the coupling ratio r and what it
+implies) and the model's short transient check, and rewrites `reports/hand_analysis.md` and
+`reports/coupled_model.md` with their plots.
+
+`make test` runs pytest: the spec checker (and the freeze rules: a limit moves once, by a
+factor of 2 or 6 dB at most, with a reason), the inductor model against ngspice, the
+coupled-oscillator model against sympy, ngspice .op and behavioural transients, the kit
+benches against independent extractions, the hand analysis against an ngspice .noise of the
+same tank, the whole flow in `build/ci/`, and the planted faults (each must be caught), then
+prints the sign-off, the hand analysis, the model-against-transient errors, the table and the
+unmet list.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| `orrery/` | Python: `kit.py` (the one place that knows the kit: paths, corners, device names), `ngspice.py` (runs a bench in a run folder, parses its results), `measure.py` (benches per corner), `spec.py` (table loader and checker), `inductor.py` (the inductor model's formulas), `flow.py` (the main job), `report.py` |
+| `orrery/` | Python: `kit.py` (the one place that knows the kit: paths, corners, device names), `ngspice.py` (runs a bench in a run folder, parses its results), `measure.py` (core benches per corner), `spec.py` (table loader and checker), `inductor.py` (the inductor model's formulas), `flow.py` (the core's flow), `report.py` |
+| `orrery/` (model) | `coupled.py` (the coupled-oscillator model: dual-core closed forms, N-core networks and their worst-case search, the phasor solve), `coupled_tran.py` (behavioural transient bench and its measurement), `coupled_check.py` (model against transient, case by case), `coupled_sweep.py` (`make sweep`), `model_report.py` (plots) |
+| `orrery/` (hand analysis) | `tank.py` (kit benches: tank parts, passive tank, pair noise), `hand.py` (estimates, the design point, `reports/hand_analysis.md`) |
 | `spec/orrery_spec.toml` | the specification table: every row of the brief |
 | `design/core/` | xschem schematic of the core |
 | `models/inductor.lib` | our lumped model of the kit's inductor2 PCell (the kit has none) |
-| `benches/` | ngspice benches (control scripts) |
+| `benches/` | ngspice benches (control scripts): the core (`core_*.spice`), the tank and its parts (`tank_*.spice`), the pair's noise (`pair_noise.spice`), the switch's Ron (`switch_ron.spice`); `benches/coupled/` the behavioural core of the model's transients |
 | `layout/` | KLayout layout generator (SG13_dev PCells, klayout.db) |
 | `signoff/` | DRC, LVS, guard-ring check, Magic extraction |
 | `tests/` | pytest; `tests/cases/` inputs the project writes |
@@ -74,5 +93,26 @@ vtune = 1.2 V with 1.12 V peak differential swing and 3.59 mW from 1.2 V, and tu
   above about 50 degC, which stops the transient at its first point. `orrery/ngspice.py`
   sets `tlevc=1` on that diode (by `altermod` after each reset, in `kit_fixups.ngs`); the
   diode hangs off the vtune node, outside the tank, and the figures at 27 degC do not move.
-- Every Python package named in the brief that the project imports is served by PyPI; no
-  substitute was needed.
+- Every Python package named in the brief that the project imports (numpy, scipy, sympy,
+  matplotlib, pytest, klayout) is served by PyPI; no substitute was needed. pandas is not
+  imported.
+
+## The coupled-oscillator model and the hand analysis (today)
+
+Figures from `make` at this commit (reports/coupled_model.md, reports/hand_analysis.md):
+
+- Two cores: eqs. 3.21-3.22 against behavioural transients (Q 10, r 0.5 to 3, K r up to
+  0.95): theta within 1.98 deg (2.8 %), a within 0.011; the lock edge from transients at
+  K r = 1.007 to 1.025 against the model's 1 (`make sweep`).
+- Four cores, 2.5 % spread, Q 10, r 2: the ring's worst pattern is two dual cores (within
+  0.1 deg of the closed form); the chain's centre link sees twice the ring's drop; the DC
+  network model (eq. 3.73) reads the chain's centre link low near lock and says it locks at
+  2.25 % where the transient and the phasor solve do not.
+- Kit at tt: passive tank Q 9.63 (9.68 from its parts), coil Q 13.3, varactor Q 24 at 1.2 V,
+  pair gamma 0.88; the extracted core's R_d 602 ohm (RT 301 ohm) at 19.41 GHz.
+  Leeson L(1 MHz) -108.2 dBc/Hz, FoM -188.4 dBc/Hz without tail noise (eq. 3.3 as printed,
+  with 4kT, reads 6 dB worse: the thesis drops the 1/4 of its (f0/(2Q df))^2).
+- Coupling: K = Q x 2.5 % = 0.24; r 3.20 keeps a 1.3x lock range (RC 962 ohm, a sg13_hv_pmos
+  switch of 59 um at tt, 73 um at ss, DC); untrimmed the penalty is 1.39 dB (gain 4.63 dB), so
+  the 5.2 dB row needs the trim, whose residual spread must stay under 1.96 %.
+- Every spec row is frozen at the brief's figure, with the estimate beside it.

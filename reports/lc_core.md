@@ -46,6 +46,7 @@ ring_lock          binding  >= 4 cores locked             all 4 lock        - [ 
 mc_trim_penalty    binding          <= 0.8 dB              <= 0.8 dB        - [     -]                                      not measured
 core_fom_stretch   stretch     <= -188 dBc/Hz         <= -188 dBc/Hz        - [     -]                                      not measured
 quad_pn_stretch    stretch     <= -117 dBc/Hz         <= -117 dBc/Hz        - [     -]                                      not measured
+FROZEN: 8 of 8 rows; limits changed from the brief: none (hand analysis: reports/hand_analysis.md)
 
 UNMET LIST (6 rows; released = false; gates nothing until the first release)
   - core_fom [binding] not measured: not yet measured on the extracted view at any corner; bench: (phase-noise bench: later issue)
