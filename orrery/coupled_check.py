@@ -97,3 +97,23 @@ def short_form(root: Path, workers: int) -> dict[str, list[Case]]:
     cases = run_many(jobs, root, workers)
     k1, k2 = len(DUAL_POINTS), len(DUAL_POINTS) + len(LOCK_EDGE)
     return {"dual": cases[:k1], "edge": cases[k1:k2], "quad": cases[k2:]}
+
+
+def disagreements(c: Case, theta_rel: float, amp_rel: float, ref: str = "model") -> list[str]:
+    """Where a case's transient and its model part: lock, then (locked) each link's theta
+    within theta_rel and each core's a within amp_rel. ref "phasor" holds four-core theta to
+    the phasor solve instead of the DC network model."""
+    if c.model_locked != c.tran_locked:
+        return [f"{c.network} r {c.r:g}: model says {'lock' if c.model_locked else 'no lock'}, "
+                f"transient {'locks' if c.tran_locked else 'beats'}"]
+    if not c.tran_locked:
+        return []
+    out = []
+    model = c.model_theta_deg if ref == "model" else c.phasor_theta_deg
+    for b, (m, t) in enumerate(zip(model, c.tran_theta_deg)):
+        if abs(m) > 1 and not abs(t - m) <= theta_rel * abs(m):  # NaN fails too
+            out.append(f"{c.network} r {c.r:g} link {b}: theta {t:.2f} deg, model {m:.2f}")
+    for n, (m, t) in enumerate(zip(c.model_amp, c.tran_amp)):
+        if not abs(t - m) <= amp_rel * abs(m):
+            out.append(f"{c.network} r {c.r:g} core {n}: a {t:.4f}, model {m:.4f}")
+    return out

@@ -1,6 +1,7 @@
 """The coupled-oscillator model against transients of behavioural LC cores coupled through
 resistors (orrery/coupled_check.py's short form): two cores across r and up to the lock
-edge, four cores in chain, ring and global networks at the model's worst patterns."""
+edge, four cores in chain, ring and global networks at the model's worst patterns; and
+planted model faults, each of which the same comparison must catch."""
 import dataclasses
 
 import numpy as np
@@ -11,6 +12,8 @@ from orrery import coupled as cm
 from orrery import coupled_check as cc
 from orrery import measure
 
+DUAL_THETA, DUAL_AMP = 0.02, 0.01  # theta within 2 %, a within 1 % (two cores, K r <= 0.9)
+
 
 @pytest.fixture(scope="module")
 def short():
@@ -20,11 +23,11 @@ def short():
 
 
 def test_two_cores_theta_and_a(short):
-    """theta within 2 % and a within 1 % of eqs. 3.21-3.22 at K r = 0.3, 0.6, 0.8, r = 1, 2, 3."""
-    for c in short["dual"] + [c for c in short["edge"] if c.model_locked]:
-        assert c.model_locked and c.tran_locked, c
-        assert c.tran_theta_deg[0] == pytest.approx(c.model_theta_deg[0], rel=0.02), c
-        assert np.allclose(c.tran_amp, c.model_amp, rtol=0.01), c
+    """theta within 2 % and a within 1 % of eqs. 3.21-3.22 at K r = 0.3 .. 0.9, r = 0.5 .. 3."""
+    locked = short["dual"] + [c for c in short["edge"] if c.model_locked]
+    assert len(locked) == 7 and all(c.tran_locked for c in locked)
+    for c in locked:
+        assert cc.disagreements(c, DUAL_THETA, DUAL_AMP) == []
 
 
 def test_two_cores_lose_lock_where_the_model_says(short):
@@ -32,7 +35,7 @@ def test_two_cores_lose_lock_where_the_model_says(short):
     seen = set()
     for c in short["edge"]:
         kr = round(c.K[0] * c.r, 1)
-        assert c.model_locked == (kr < 1) and c.tran_locked == c.model_locked, (kr, c)
+        assert c.model_locked == (kr < 1) and cc.disagreements(c, DUAL_THETA, DUAL_AMP) == [], (kr, c)
         seen.add((c.r, c.tran_locked))
     assert seen == {(r, lk) for r in (1.0, 2.0, 3.0) for lk in (True, False)}
 
@@ -65,16 +68,30 @@ def test_global_and_chain_against_both_models(short):
     (DC-model drop 0.9): the phasor solve and the transient both say it does not lock."""
     for spread in (0.025, 0.045):
         c = _quad(short, "global", spread)
-        assert c.model_locked and c.tran_locked
-        big = np.abs(c.model_theta_deg) > 1
-        t, dc, ph = (np.array(x)[big] for x in (c.tran_theta_deg, c.model_theta_deg, c.phasor_theta_deg))
-        assert np.allclose(t, dc, rtol=0.06) and np.allclose(t, ph, rtol=0.03), c
-        assert np.allclose(c.tran_amp, c.model_amp, rtol=0.01), c
+        assert c.model_locked
+        assert cc.disagreements(c, 0.06, 0.01) == [] and cc.disagreements(c, 0.03, 0.01, "phasor") == []
     c = _quad(short, "chain", 0.015)
-    assert c.model_locked and c.tran_locked
-    assert np.allclose(c.tran_theta_deg, c.phasor_theta_deg, rtol=0.03), c
-    assert np.allclose(c.tran_theta_deg, c.model_theta_deg, rtol=0.08), c
-    assert np.allclose(c.tran_amp, c.model_amp, rtol=0.01), c
+    assert c.model_locked
+    assert cc.disagreements(c, 0.03, 0.01, "phasor") == [] and cc.disagreements(c, 0.08, 0.01) == []
     c = _quad(short, "chain", 0.0225)
-    assert not c.model_locked and not c.tran_locked, c
+    assert not c.model_locked and cc.disagreements(c, 0.08, 0.01) == []
     assert cm.worst_case(cm.chain(4), 0.0225, c.Q, c.r).drop < 1  # where the DC model is too kind
+
+
+PLANTED = {  # a model with each fault, applied to the cases the transients ran
+    "theta_x2": lambda c: dataclasses.replace(c, model_theta_deg=[
+        float(np.degrees(np.arcsin(min(1.0, 2 * np.sin(np.radians(t)))))) for t in c.model_theta_deg]),
+    "theta_sign": lambda c: dataclasses.replace(c, model_theta_deg=[-t for t in c.model_theta_deg]),
+    "a_inverted": lambda c: dataclasses.replace(c, model_amp=[1 / a for a in c.model_amp]),
+    "lock_range_x2": lambda c: dataclasses.replace(c, model_locked=bool(c.K[0] * c.r < 2)),
+}
+
+
+@pytest.mark.parametrize("fault", PLANTED)
+def test_planted_model_faults_are_caught(short, fault):
+    """theta from asin(2 K r), theta of the wrong sense (the lower tank leading), a = 1/a,
+    the lock range doubled: the two-core comparison must flag each."""
+    cases = short["dual"] + short["edge"]
+    says = [d for c in cases for d in cc.disagreements(PLANTED[fault](c), DUAL_THETA, DUAL_AMP)]
+    record(f"fault_model_{fault}", {"check": "model vs transient", "caught": bool(says), "says": "; ".join(says)})
+    assert says, f"planted model fault {fault} not caught"

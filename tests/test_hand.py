@@ -38,17 +38,19 @@ def test_leeson_and_fom_min_are_one_estimate(h):
         10 * math.log10(h["P_W"] / (h["P_W"] - 1.2 * h["I_ref_A"])), abs=1e-9)
 
 
-def test_leeson_against_ngspice_noise_of_the_tank(h, tmp_path):
-    """The Leeson estimate against ngspice: a parallel RLC with the analysis's R_d, L_d and C
-    (resonant at its f0) whose loss a noiseless -R_d cancels, as the pair does in steady
-    state (the pair's own noise is the F factor); .noise at f0 + 1 MHz gives the tank's
-    noise voltage, and L = F v_n^2 / A_d^2 (half of it is phase noise, the carrier's power is
-    A_d^2/2). Within 0.1 dB."""
+@pytest.fixture(scope="module")
+def tank_noise_db(h, tmp_path_factory):
+    """The Leeson estimate's independent simulation: a parallel RLC with the analysis's R_d,
+    L_d and C (resonant at its f0) whose loss a noiseless -R_d cancels, as the pair does in
+    steady state (the pair's own noise is the F factor); .noise at f0 + 1 MHz gives the
+    tank's noise voltage, and L = F v_n^2 / A_d^2 (half of it is phase noise, the carrier's
+    power is A_d^2/2)."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not on PATH")
+    run = tmp_path_factory.mktemp("tank_noise")
     C = 1 / ((2 * math.pi * h["f0_Hz"]) ** 2 * h["L_d_H"])
     f = h["f0_Hz"] + hand.OFFSET
-    (tmp_path / "tank_noise.cir").write_text(f"""* tank noise: the hand analysis's differential tank as a parallel RLC
+    (run / "tank_noise.cir").write_text(f"""* tank noise: the hand analysis's differential tank as a parallel RLC
 R1 a 0 {h['R_d_ohm']:.9e}
 L1 a 0 {h['L_d_H']:.9e}
 C1 a 0 {C:.9e}
@@ -64,9 +66,27 @@ echo RESULT vn2=$&vn2
 .endc
 .end
 """)
-    (row,) = ngspice.execute(tmp_path / "tank_noise.cir", expect=1, needs_kit=False)
-    L_sim = 10 * math.log10(h["F"] * row["vn2"] / h["A_d_V"] ** 2)
-    assert L_sim == pytest.approx(h["L1_db"], abs=0.1)
+    (row,) = ngspice.execute(run / "tank_noise.cir", expect=1, needs_kit=False)
+    return 10 * math.log10(h["F"] * row["vn2"] / h["A_d_V"] ** 2)
+
+
+def test_leeson_against_ngspice_noise_of_the_tank(h, tank_noise_db):
+    assert tank_noise_db == pytest.approx(h["L1_db"], abs=0.1)
+
+
+PLANTED = {  # Leeson with a retyping error each; the .noise cross-check must catch them
+    "no_excess_noise": lambda h: hand.leeson_db(h["R_d_ohm"], h["A_d_V"], h["f0_Hz"], h["Q"], 1.0, h["T_K"]),
+    "Q_for_2Q": lambda h: hand.leeson_db(h["R_d_ohm"], h["A_d_V"], h["f0_Hz"], h["Q"] / 2, h["F"], h["T_K"]),
+    "single_ended_R": lambda h: hand.leeson_db(h["RT_ohm"], h["A_d_V"], h["f0_Hz"], h["Q"], h["F"], h["T_K"]),
+}
+
+
+@pytest.mark.parametrize("fault", PLANTED)
+def test_planted_leeson_faults_are_caught(h, tank_noise_db, fault):
+    off = PLANTED[fault](h) - tank_noise_db
+    record(f"fault_leeson_{fault}", {"check": "Leeson vs .noise", "caught": abs(off) > 0.1,
+                                      "says": f"{off:+.2f} dB from the .noise figure"})
+    assert abs(off) > 0.1
 
 
 def test_tank_figures_hold_together(h):
