@@ -32,7 +32,7 @@ from . import coupled as cm
 from . import coupled_check as cc
 from . import kit, measure, model_report, ngspice, spec, tank, write_atomic
 
-K_B = 1.380649e-23
+K_B = tank.K_B  # J/K
 OFFSET = 1e6  # Hz, the spec's phase-noise offset
 SPREAD = 0.025  # the brief's worst-case relative tank spread (the ring_lock row's conditions)
 LOCK_MARGIN = 1.3  # lock range over the worst-case mismatch, for the choice of r

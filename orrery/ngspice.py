@@ -66,8 +66,9 @@ def prepare(run_dir: Path, bench: str, corner: kit.Corner | None, dut: Path | No
     if corner is not None:
         shutil.copy(kit.spiceinit(), run_dir / ".spiceinit")
         (run_dir / "corner.spice").write_text(f"* corner {corner.name}\n{corner.spice_lib_lines()}\n")
-    dut_text = Path(dut).read_text() if dut is not None else ""
+    dut_text = ""
     if dut is not None:
+        dut_text = Path(dut).read_text()
         (run_dir / "dut.spice").write_text(dut_text)
     (run_dir / "kit_fixups.ngs").write_text(kit_fixups(dut_text))
     return run_dir / Path(bench).name

@@ -23,7 +23,7 @@ from . import kit, netlist, ngspice, write_atomic
 CORE_SCH = kit.REPO / "design" / "core" / "lc_core.sch"
 CORE_TB = ngspice.BENCHES / "lc_core_tb.cir"
 F_PARTS = 20e9  # Hz, where the parts are measured alone
-K_B = 1.380649e-23
+K_B = 1.380649e-23  # J/K, Boltzmann
 MAX_BENCHES = 3  # concurrent ngspice processes (the machine is shared)
 WHITE_BAND = (1e9, 10e9)  # Hz, drain noise: flicker is down to a few % of the white level
 FLICKER_BAND = (1e3, 1e5)  # Hz, drain noise: flicker is 1000x the white level here
