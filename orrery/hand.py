@@ -125,8 +125,9 @@ def analyse(tk: dict, core: dict, ron: dict) -> dict:
     return h
 
 
-def run(run_root: Path, flow_dir: Path) -> dict:
-    """Measure (tank at tt, switch at every corner) and analyse against the flow's core."""
+def run(run_root: Path, flow_dir: Path, tk: dict | None = None) -> dict:
+    """Measure (tank at tt unless `tk` holds tank.measure's figures already, switch at every
+    corner) and analyse against the flow's core."""
     res = Path(flow_dir) / "results.json"
     if not res.is_file():
         raise FileNotFoundError(f"{res}: no flow results (run `python -m orrery.flow` first)")
@@ -134,7 +135,7 @@ def run(run_root: Path, flow_dir: Path) -> dict:
     sch = meas["schematic"]["tt"]
     core = dict(meas["extracted"]["tt"], f0_sch_ghz=sch["f0_ghz"],
                 band_sch_ghz=[min(sch["band"]["f0"]) / 1e9, max(sch["band"]["f0"]) / 1e9])
-    tk = tank.measure(Path(run_root) / "tank", "tt")
+    tk = tk or tank.measure(Path(run_root) / "tank", "tt")
     return {"tank": tk, "core": core, **analyse(tk, core, switch_ron(Path(run_root) / "switch"))}
 
 

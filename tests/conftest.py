@@ -28,6 +28,14 @@ def flow_result(need_kit):
     return flow.run(CI / "main", write_report=False)
 
 
+@pytest.fixture(scope="session")
+def tank_tt(need_kit):
+    """The tank, its parts and the pair's noise at tt, measured once (build/ci/tank)."""
+    from orrery import tank
+    root = CI / "tank"
+    return tank.measure(root, "tt"), root
+
+
 def record(name: str, data: dict) -> None:
     """Results the CI summary prints after the tests (build/ci/<name>.json)."""
     CI.mkdir(parents=True, exist_ok=True)

@@ -13,8 +13,8 @@ from orrery import hand, ngspice, spec
 
 
 @pytest.fixture(scope="module")
-def h(flow_result):
-    res = hand.run(CI / "hand", flow_result.out)
+def h(flow_result, tank_tt):
+    res = hand.run(CI / "hand", flow_result.out, tk=tank_tt[0])
     record("hand", {"summary": hand.summary(res)})
     return res
 

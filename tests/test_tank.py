@@ -14,10 +14,9 @@ W = 2 * math.pi * F
 
 
 @pytest.fixture(scope="module")
-def tt(need_kit, tmp_path_factory):
-    """measure() at tt once for this module; (result, run root)."""
-    root = tmp_path_factory.mktemp("tank_tt")
-    return tank.measure(root, "tt"), root
+def tt(tank_tt):
+    """measure() at tt, shared with the hand analysis's tests; (result, run root)."""
+    return tank_tt
 
 
 def _bench_params(bench: str) -> dict[str, float]:
