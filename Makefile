@@ -6,11 +6,13 @@ PY := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all core hand sweep test clean venv
-# the core from schematic to extracted sign-off, then the hand analysis and the model report
+.PHONY: all core hand pn sweep test clean venv
+# the core from schematic to extracted sign-off, then the hand analysis and the model report,
+# then the phase-noise report
 all: $(VENV)/.installed
 	$(PY) -m orrery.flow
 	$(PY) -m orrery.hand
+	$(PY) -m orrery.phase_noise
 
 core: $(VENV)/.installed
 	$(PY) -m orrery.flow
@@ -18,6 +20,11 @@ core: $(VENV)/.installed
 # needs the core's results (build/main/results.json): reports/hand_analysis.md, coupled_model.md
 hand: $(VENV)/.installed
 	$(PY) -m orrery.hand
+
+# needs the core's extracted netlist (build/main): LTV phase noise at 32 phases per corner, the
+# 16-phase short form against it, the noise-transient cross-check: reports/phase_noise.md
+pn: $(VENV)/.installed
+	$(PY) -m orrery.phase_noise
 
 # the longer model-against-transient sweep: reports/coupled_sweep.md
 sweep: $(VENV)/.installed

@@ -1,5 +1,5 @@
 """The main job: schematic -> benches at corners -> layout -> DRC -> LVS -> guard ring ->
-extraction -> post-layout benches -> spec table and the unmet list.
+extraction -> post-layout benches and phase noise -> spec table and the unmet list.
 
     python -m orrery.flow [--out build/main]
 
@@ -16,7 +16,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, layout, measure, netlist, report, spec
+from . import kit, layout, measure, netlist, phase_noise, report, spec
 from . import write_atomic
 from .netlist import spice_value
 from signoff import drc, extract, guard_ring, lvs
@@ -36,6 +36,7 @@ class Result:
     lvs: tuple = ()
     guard: tuple = ()
     meas: dict = field(default_factory=dict)
+    pn: dict = field(default_factory=dict)  # {corner: phase_noise.CorePn} of the extracted core
     seconds: dict = field(default_factory=dict)
     size_um: tuple = ()
 
@@ -91,6 +92,12 @@ def run(out: Path = kit.BUILD / "main", write_report: bool = True) -> Result:
         "extracted": measure.measure_core(rcx, out / "sim" / "extracted"),
     }
     step("benches")
+    # phase noise (LTV: ISF by kicks, device noise at frozen bias) of the extracted core
+    res.pn = phase_noise.measure_corners(out / "pn", rcx)
+    for c, r in res.pn.items():
+        f = r.figures()
+        res.meas["extracted"][c].update({k: f[k] for k in phase_noise.FLOW_KEYS})
+    step("phase noise")
     for c in kit.CORNERS:
         f_s = res.meas["schematic"][c]["f0_ghz"]
         f_x = res.meas["extracted"][c]["f0_ghz"]

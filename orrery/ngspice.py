@@ -19,6 +19,7 @@ BENCHES = kit.REPO / "benches"
 BENCH_SUPPORT = ("lc_core_tb.cir", "osc_measure.ngs")
 MODELS = (kit.REPO / "models" / "inductor.lib",)
 
+CPU_FILE = "ngspice.cpu"  # user + system seconds of the run, written by execute()
 _RESULT = re.compile(r"^RESULT\s+(.*)$")
 
 
@@ -45,12 +46,28 @@ def kit_fixups(dut_text: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+def include_in_subckt(dut_text: str, include: str, where: str = "dut.spice") -> str:
+    """The netlist with `.include <include>` as the last line of its (one) subcircuit.
+
+    How a bench adds elements on the design's internal nodes (the tail node is no port):
+    impulse and noise sources, or the sources that hold nodes at frozen bias.
+    """
+    lines = dut_text.splitlines()
+    ends = [i for i, ln in enumerate(lines) if ln.strip().lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise BenchError(f"{where}: expected one .subckt ... .ends, found {len(ends)} .ends lines")
+    lines.insert(ends[0], f".include {include}")
+    return "\n".join(lines) + "\n"
+
+
 def prepare(run_dir: Path, bench: str, corner: kit.Corner | None, dut: Path | None = None,
-            support: tuple[str, ...] = BENCH_SUPPORT) -> Path:
+            support: tuple[str, ...] = BENCH_SUPPORT, dut_include: str | None = None) -> Path:
     """Fill a fresh run folder; returns the bench path inside it.
 
     corner=None is a bench without the kit (behavioural model benches): no .spiceinit and
-    no corner.spice. dut=None is a bench that instantiates no design netlist.
+    no corner.spice. dut=None is a bench that instantiates no design netlist. dut_include
+    names a file the caller writes into the run folder, included inside the design's
+    subcircuit (include_in_subckt).
     """
     run_dir = Path(run_dir)
     if run_dir.exists():
@@ -69,7 +86,8 @@ def prepare(run_dir: Path, bench: str, corner: kit.Corner | None, dut: Path | No
     dut_text = ""
     if dut is not None:
         dut_text = Path(dut).read_text()
-        (run_dir / "dut.spice").write_text(dut_text)
+        (run_dir / "dut.spice").write_text(
+            include_in_subckt(dut_text, dut_include, str(dut)) if dut_include else dut_text)
     (run_dir / "kit_fixups.ngs").write_text(kit_fixups(dut_text))
     return run_dir / Path(bench).name
 
@@ -103,21 +121,34 @@ def execute(deck: Path, expect: int | None = None, nan_ok: tuple[str, ...] = ("f
     deck = Path(deck)
     what = what or deck.name
     env = kit.tool_env(deck.parent) if needs_kit else dict(os.environ, OMP_NUM_THREADS="1")
-    res = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
-                         capture_output=True, text=True)
     log = deck.parent / "ngspice.log"
-    log.write_text(res.stdout + "\n--- stderr ---\n" + res.stderr)
+    with open(log, "w+") as out, open(deck.parent / "ngspice.stderr", "w+") as err:
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
+                                stdout=out, stderr=err, text=True)
+        _, status, usage = os.wait4(proc.pid, 0)  # this child's own CPU time, not the pool's
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        stdout, stderr = out.read(), err.read()
+    log.write_text(stdout + "\n--- stderr ---\n" + stderr)
+    (deck.parent / "ngspice.stderr").unlink()
+    (deck.parent / CPU_FILE).write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
     try:
-        rows = parse_results(res.stdout)
+        rows = parse_results(stdout)
     except BenchError as e:
         raise BenchError(f"{what}: {e}; see {log}") from None
-    if res.returncode != 0 or (expect is not None and len(rows) != expect):
-        raise BenchError(f"{what} in {deck.parent}: exit {res.returncode}, "
+    if proc.returncode != 0 or (expect is not None and len(rows) != expect):
+        raise BenchError(f"{what} in {deck.parent}: exit {proc.returncode}, "
                          f"{len(rows)} of {expect if expect is not None else 'any'} results; see {log}")
     for r in rows:
         if any(math.isnan(v) for k, v in r.items() if k not in nan_ok):
             raise BenchError(f"{what}: NaN measurement {r}; see {log}")
     return rows
+
+
+def cpu_seconds(run_dir: Path) -> float:
+    """CPU seconds of the ngspice run executed in run_dir."""
+    return float((Path(run_dir) / CPU_FILE).read_text())
 
 
 def run(run_dir: Path, bench: str, dut: Path | None, corner: kit.Corner | None, expect: int,

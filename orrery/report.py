@@ -16,16 +16,19 @@ def _band(b: dict) -> tuple[float, float]:
 
 
 def corner_table(meas: dict) -> str:
-    lines = ["| corner | view | f0 @ 1.2 V (GHz) | diff. amplitude (V peak) | power (mW) | band 0..2.4 V (GHz) | range (%) |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| corner | view | f0 @ 1.2 V (GHz) | diff. amplitude (V peak) | power (mW) | band 0..2.4 V (GHz) "
+             "| range (%) | L(1 MHz) (dBc/Hz) | FoM (dBc/Hz) | 1/f^3 corner (kHz) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for c, corner in kit.CORNERS.items():
         for view in ("schematic", "extracted"):
             m = meas.get(view, {}).get(c)
             if not m:
                 continue
             lo, hi = _band(m["band"])
+            pn = (f"{m['pn_1mhz']:.1f} | {m['fom_1mhz']:.1f} | {m['corner_1f3_hz'] / 1e3:.0f}" if "pn_1mhz" in m
+                  else "- | - | -")
             lines.append(f"| {c} ({corner.mos}, {corner.cap}, {corner.temp:g} C) | {view} | {m['f0_ghz']:.3f} | "
-                         f"{m['amp_v']:.3f} | {m['power_mw']:.3f} | {lo:.2f} - {hi:.2f} | {(hi - lo) / 20 * 100:.1f} |")
+                         f"{m['amp_v']:.3f} | {m['power_mw']:.3f} | {lo:.2f} - {hi:.2f} | {(hi - lo) / 20 * 100:.1f} | {pn} |")
     for c in kit.CORNERS:
         s, x = meas.get("schematic", {}).get(c), meas.get("extracted", {}).get(c)
         if s and x:
@@ -111,10 +114,36 @@ def ci_summary(ci_dir: Path) -> str:
         d = json.loads(f.read_text())
         says = d["says"] if isinstance(d["says"], str) else json.dumps(d["says"])
         out.append(f"  {f.stem[6:]:14} {'caught' if d['caught'] else 'NOT CAUGHT'} by {d['check']}: {says[:160]}")
-    out += ["", *coupled_summary(Path(ci_dir))]
+    out += ["", *coupled_summary(Path(ci_dir)), "", *pn_summary(Path(ci_dir))]
     s = spec.load()
     out += ["", spec.render(s, spec.check(s, r["meas"]))]
     return "\n".join(out)
+
+
+def pn_summary(ci_dir: Path) -> list[str]:
+    """The phase noise per corner and its cross-check, as the tests recorded them."""
+    import json
+
+    out = []
+    pn, x = ci_dir / "phase_noise.json", ci_dir / "pn_cross.json"
+    if not pn.is_file():
+        return ["PHASE NOISE: not run"]
+    out.append("PHASE NOISE (extracted core, LTV: ISF by kicks x device noise at frozen bias)")
+    for c, f in json.loads(pn.read_text()).items():
+        top = sorted(f["shares_1mhz"].items(), key=lambda kv: -kv[1])[:4]
+        out.append(f"  {c}: L(100k/1M/10M) {f['pn_100k']:.1f} / {f['pn_1mhz']:.1f} / {f['pn_10m']:.1f} dBc/Hz, "
+                   f"FoM {f['fom_1mhz']:.1f}, 1/f^3 corner {f['corner_1f3_hz'] / 1e3:.0f} kHz, "
+                   f"{f['phases']} phases, CPU {f['cpu_s']:.0f} s; shares at 1 MHz: "
+                   + ", ".join(f"{d} {v * 100:.0f} %" for d, v in top))
+    if x.is_file():
+        x = json.loads(x.read_text())
+        out.append(f"  cross-check ({x['corner']}, {len(x['sources'])} sources, {x['cycles']} cycles, seed {x['seed']}): "
+                   f"transient {x['L_tran']:.2f} vs LTV {x['L_ltv']:.2f} dBc/Hz ({x['error_db']:+.2f} dB); "
+                   f"10x PSD moved {x['scale_db']:+.2f} dB; CPU {x['cpu_tran_s']:.0f} s vs {x['cpu_ltv_s']:.0f} s "
+                   f"({x['cpu_ratio']:.1f}x)")
+    else:
+        out.append("  cross-check: not run")
+    return out
 
 
 def coupled_summary(ci_dir: Path) -> list[str]:

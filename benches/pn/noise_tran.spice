@@ -1,0 +1,26 @@
+*ng_script
+* orrery bench: fixed-seed noise-driven transient of the LC core (orrery/noise_tran.py), the
+* time-domain cross-check of the phase-noise calculation.   Run by hand in a run folder:
+*   ngspice -b noise_tran.spice
+* pn_params.ngs (written by Python) sets tstop, seed and waves (the vectors to write);
+* noise.spice, included inside lc_core, holds the trrandom current sources and the .save line
+* (the saved set differs between runs; a control `save` in a sourced file did not cut it).
+* Writes waves.raw (binary: time and $waves) and prints  RESULT points=<transient points>
+set num_threads = 1
+* the default reltol adds numerical phase glitches as large as the noise per cycle;
+* trapezoidal integration (the default): gear distorts the oscillator. `option` counts only
+* before the circuit is loaded (after `source`, the Newton iteration count stays the default's)
+option reltol=1e-5
+source pn_params.ngs
+source lc_core_tb.cir
+* kit-model workarounds for this netlist (see orrery/ngspice.py: kit_fixups)
+source kit_fixups.ngs
+* trrandom draws from ngspice's generator: the seed fixes every noise waveform
+setseed $seed
+tran 0.1p $tstop 0 0.25p
+let vd = v(outp) - v(outn)
+set filetype=binary
+write waves.raw $waves
+let npts = length(time)
+echo RESULT points=$&npts
+quit

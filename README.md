@@ -9,8 +9,9 @@ it hands the winner over (symbol, LEF, Verilog-A phase model, datasheet).
 
 Today it holds the spine, one LC core (`lc_core`) from schematic to extracted sign-off; the
 coupled-oscillator model (two cores in closed form, N cores as a network, a phasor solve),
-checked against behavioural transients; and the hand analysis, from numbers measured on the
-kit, that froze every row of the spec table.
+checked against behavioural transients; the hand analysis, from numbers measured on the
+kit, that froze every row of the spec table; and the core's phase noise at every corner
+(LTV method, without PSS), checked against a fixed-seed noise transient.
 
 ## Two commands
 
@@ -18,7 +19,9 @@ kit, that froze every row of the spec table.
     make test     # the tests (what .ci/run calls)
 
 and, for a designer who wants one part: `make core` (the core's flow alone), `make hand` (the
-hand analysis and the model report, after `make core`), `make sweep` (the longer
+hand analysis and the model report, after `make core`), `make pn` (the phase-noise report
+after `make core`: 32 kick phases per corner, the 16-phase short form against it and the
+noise-transient cross-check: reports/phase_noise.md), `make sweep` (the longer
 model-against-transient sweep, about 15 s on 8 cores: reports/coupled_sweep.md).
 
 Both first make `.venv` from the pinned `requirements.txt` (Python 3.11). They need the
@@ -29,7 +32,8 @@ A missing kit is reported as `nokit` and fails.
 `make` netlists the schematic, builds the layout, runs DRC (kit deck, all rules and the
 extra rules; density off until a finished tile), LVS (kit deck, deep mode, against the
 xschem CDL), the guard-ring check and Magic extraction, then runs the benches at the three
-corners on both the schematic and the extracted netlist. It prints the sign-off results,
+corners on both the schematic and the extracted netlist, and the extracted core's phase
+noise at the three corners (16 kick phases). It prints the sign-off results,
 the measured figures per corner, the spec table and the ONE unmet list, and rewrites
 `reports/lc_core.md` and `reports/lc_core_tuning.png`. Run folders land in `build/main/`
 (one per bench and corner; each can be rerun by hand with `ngspice -b <bench>`).
@@ -37,13 +41,17 @@ the measured figures per corner, the spec table and the ONE unmet list, and rewr
 Then it runs the hand analysis (`orrery/hand.py`: the kit benches of the tank, its parts, the
 pair's noise and the switch's Ron; Leeson and FoM estimates; the coupling ratio r and what it
 implies) and the model's short transient check, and rewrites `reports/hand_analysis.md` and
-`reports/coupled_model.md` with their plots.
+`reports/coupled_model.md` with their plots. Last, `make pn` (below) rewrites
+`reports/phase_noise.md` and its plots.
 
 `make test` runs pytest: the spec checker (and the freeze rules: a limit moves once, by a
 factor of 2 or 6 dB at most, with a reason), the inductor model against ngspice, the
 coupled-oscillator model against sympy, ngspice .op and behavioural transients, the kit
 benches against independent extractions, the hand analysis against an ngspice .noise of the
-same tank, the whole flow in `build/ci/`, and the planted faults (each must be caught), then
+same tank, the whole flow in `build/ci/` (with the phase noise at three corners), the
+phase-noise method against the linear RLC result, the coil and varactor models' Nyquist noise
+and a fixed-seed noise transient (about 9 minutes of the run on 2 cores), and the planted
+faults (each must be caught), then
 prints the sign-off, the hand analysis, the model-against-transient errors, the table and the
 unmet list.
 
@@ -53,11 +61,12 @@ unmet list.
 |---|---|
 | `orrery/` | Python: `kit.py` (the one place that knows the kit: paths, corners, device names), `ngspice.py` (runs a bench in a run folder, parses its results), `measure.py` (core benches per corner), `spec.py` (table loader and checker), `inductor.py` (the inductor model's formulas), `flow.py` (the core's flow), `report.py` |
 | `orrery/` (model) | `coupled.py` (the coupled-oscillator model: dual-core closed forms, N-core networks and their worst-case search, the phasor solve), `coupled_tran.py` (behavioural transient bench and its measurement), `coupled_check.py` (model against transient, case by case), `coupled_sweep.py` (`make sweep`), `model_report.py` (plots) |
+| `orrery/` (phase noise) | `isf.py` (ISF by charge kicks in .tran), `device_noise.py` (each device's noise at frozen bias along the cycle), `ltv.py` (the LTV sum), `noise_tran.py` (the fixed-seed noise transient and its phase-spectrum estimator), `wave.py` (raw files, zero crossings), `phase_noise.py` (per corner, the cross-check, `make pn`, reports/phase_noise.md) |
 | `orrery/` (hand analysis) | `tank.py` (kit benches: tank parts, passive tank, pair noise), `hand.py` (estimates, the design point, `reports/hand_analysis.md`) |
 | `spec/orrery_spec.toml` | the specification table: every row of the brief |
 | `design/core/` | xschem schematic of the core |
 | `models/inductor.lib` | our lumped model of the kit's inductor2 PCell (the kit has none) |
-| `benches/` | ngspice benches (control scripts): the core (`core_*.spice`), the tank and its parts (`tank_*.spice`), the pair's noise (`pair_noise.spice`), the switch's Ron (`switch_ron.spice`); `benches/coupled/` the behavioural core of the model's transients |
+| `benches/` | ngspice benches (control scripts): the core (`core_*.spice`), the tank and its parts (`tank_*.spice`), the pair's noise (`pair_noise.spice`), the switch's Ron (`switch_ron.spice`); `benches/coupled/` the behavioural core of the model's transients; `benches/pn/` the phase-noise benches (kicks, frozen-bias noise, noise transient) |
 | `layout/` | KLayout layout generator (SG13_dev PCells, klayout.db) |
 | `signoff/` | DRC, LVS, guard-ring check, Magic extraction |
 | `tests/` | pytest; `tests/cases/` inputs the project writes |
@@ -96,6 +105,33 @@ vtune = 1.2 V with 1.12 V peak differential swing and 3.59 mW from 1.2 V, and tu
 - Every Python package named in the brief that the project imports (numpy, scipy, sympy,
   matplotlib, pytest, klayout) is served by PyPI; no substitute was needed. pandas is not
   imported.
+
+## Phase noise (today)
+
+ngspice 45 has no PSS or pnoise, so `orrery/phase_noise.py` measures the core's phase noise
+by the linear time-variant method, and checks it against a noise-driven transient:
+
+1. ISF by impulse injection (`benches/pn/isf.spice`, `orrery/isf.py`): 1 fC kicks (1 ps
+   triangles) into outp, outn, tail and iref at 16 (CI) or 32 (`make pn`) phases of the
+   settled cycle, one after another in one run; each kick's phase shift is read from the
+   rising zero crossings of v(outp)-v(outn) against a reference run with the same
+   breakpoints and no charge. A 2q run checks linearity (5 %). Accuracy needs
+   `option reltol=1e-5` *before* the circuit is loaded (after it, ngspice keeps the
+   default), trapezoidal integration (gear changed a small ISF value 5x), and 30 cycles of
+   settling for a kick on the mirror node (its time constant is about 4.4 cycles).
+2. Device noise at frozen bias (`benches/pn/freeze.spice`, `orrery/device_noise.py`): the
+   four nodes held at their voltages at 64 points of the cycle; `.noise` reads every
+   device's short-circuit noise current per node, 1 kHz to 200 GHz (white and flicker
+   separated); the varactor by 4kT Re(Y) of a held copy (its `.noise` is not
+   Nyquist-consistent in this kit).
+3. The LTV sum (`orrery/ltv.py`) over 8 harmonics, the 1/f^3 part from the ISF's mean and
+   the flicker PSDs. It reproduces the linear RLC result exactly (a test).
+4. The cross-check (`benches/pn/noise_tran.spice`, `orrery/noise_tran.py`): the same
+   devices' noise as stationary white sources (cycle-averaged PSD at f0), played as ngspice
+   `trrandom` sources (a held Gaussian; `setseed` makes reruns bit-identical; `trnoise` is not
+   reproducible), 20000 cycles; L(1 MHz) from the zero crossings' phase increments, flat
+   over 10 MHz to 1 GHz. It must agree with the LTV result for those sources within 1 dB,
+   and 10x the PSD must move it 10 +- 0.5 dB.
 
 ## The coupled-oscillator model and the hand analysis (today)
 

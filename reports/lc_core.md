@@ -14,14 +14,14 @@ Benches: benches/core_tran.spice (vtune 1.2 V) and benches/core_tune.spice (vtun
 in 0.4 V steps), 16 ns transient at 0.5 ps maximum step, measured over 10-16 ns.
 VDD 1.2 V, Iref 250 uA (drawn from VDD and counted in the power).
 
-| corner | view | f0 @ 1.2 V (GHz) | diff. amplitude (V peak) | power (mW) | band 0..2.4 V (GHz) | range (%) |
-|---|---|---|---|---|---|---|
-| tt (mos_tt, cap_typ, 27 C) | schematic | 20.296 | 1.151 | 3.590 | 19.09 - 22.80 | 18.6 |
-| tt (mos_tt, cap_typ, 27 C) | extracted | 19.412 | 1.120 | 3.594 | 18.35 - 21.59 | 16.2 |
-| ss (mos_ss, cap_wcs, 125 C) | schematic | 20.309 | 1.058 | 3.297 | 19.15 - 22.62 | 17.3 |
-| ss (mos_ss, cap_wcs, 125 C) | extracted | 19.415 | 1.014 | 3.293 | 18.40 - 21.42 | 15.1 |
-| ff (mos_ff, cap_bcs, -40 C) | schematic | 20.237 | 1.161 | 3.700 | 18.99 - 22.97 | 19.9 |
-| ff (mos_ff, cap_bcs, -40 C) | extracted | 19.363 | 1.131 | 3.700 | 18.27 - 21.74 | 17.4 |
+| corner | view | f0 @ 1.2 V (GHz) | diff. amplitude (V peak) | power (mW) | band 0..2.4 V (GHz) | range (%) | L(1 MHz) (dBc/Hz) | FoM (dBc/Hz) | 1/f^3 corner (kHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (mos_tt, cap_typ, 27 C) | schematic | 20.296 | 1.151 | 3.590 | 19.09 - 22.80 | 18.6 | - | - | - |
+| tt (mos_tt, cap_typ, 27 C) | extracted | 19.412 | 1.120 | 3.594 | 18.35 - 21.59 | 16.2 | -104.5 | -184.7 | 484 |
+| ss (mos_ss, cap_wcs, 125 C) | schematic | 20.309 | 1.058 | 3.297 | 19.15 - 22.62 | 17.3 | - | - | - |
+| ss (mos_ss, cap_wcs, 125 C) | extracted | 19.415 | 1.014 | 3.293 | 18.40 - 21.42 | 15.1 | -104.7 | -185.3 | 24 |
+| ff (mos_ff, cap_bcs, -40 C) | schematic | 20.237 | 1.161 | 3.700 | 18.99 - 22.97 | 19.9 | - | - | - |
+| ff (mos_ff, cap_bcs, -40 C) | extracted | 19.363 | 1.131 | 3.700 | 18.27 - 21.74 | 17.4 | -104.3 | -184.4 | 837 |
 
 tt: extracted f0 shift against schematic -0.884 GHz (-4.36 %)
 
@@ -40,19 +40,18 @@ row                class                limit                  brief            
 ----------------------------------------------------------------------------------------------------------------------------------
 tuning_range       binding            >= 10 % >= 10 %, covers 19-21 GHz    16.19 [ 18.55]    15.12 [ 17.32]    17.35 [ 19.89]  met
 core_power         binding           <= 10 mW               <= 10 mW    3.594 [  3.59]    3.293 [ 3.297]      3.7 [   3.7]  met
-core_fom           binding     <= -182 dBc/Hz         <= -182 dBc/Hz        - [     -]        - [     -]        - [     -]  not measured
+core_fom           binding     <= -182 dBc/Hz         <= -182 dBc/Hz   -184.7 [     -]   -185.3 [     -]   -184.4 [     -]  met
 quad_pn_gain       binding          >= 5.2 dB              >= 5.2 dB        - [     -]        - [     -]        - [     -]  not measured
 ring_lock          binding  >= 4 cores locked             all 4 lock        - [     -]        - [     -]        - [     -]  not measured
 mc_trim_penalty    binding          <= 0.8 dB              <= 0.8 dB        - [     -]                                      not measured
-core_fom_stretch   stretch     <= -188 dBc/Hz         <= -188 dBc/Hz        - [     -]                                      not measured
+core_fom_stretch   stretch     <= -188 dBc/Hz         <= -188 dBc/Hz   -184.7 [     -]                                      unmet
 quad_pn_stretch    stretch     <= -117 dBc/Hz         <= -117 dBc/Hz        - [     -]                                      not measured
 FROZEN: 8 of 8 rows; limits changed from the brief: none (hand analysis: reports/hand_analysis.md)
 
-UNMET LIST (6 rows; released = false; gates nothing until the first release)
-  - core_fom [binding] not measured: not yet measured on the extracted view at any corner; bench: (phase-noise bench: later issue)
+UNMET LIST (5 rows; released = false; gates nothing until the first release)
   - quad_pn_gain [binding] not measured: not yet measured on the extracted view at any corner; bench: (quad-core phase-noise bench: later issue)
   - ring_lock [binding] not measured: not yet measured on the extracted view at any corner; bench: (coupled-core lock bench: later issue)
   - mc_trim_penalty [binding] not measured: not yet measured on the extracted view at any corner; bench: (Monte Carlo with trim: later issue, make mc)
-  - core_fom_stretch [stretch] not measured: not yet measured on the extracted view at any corner; bench: (phase-noise bench: later issue)
+  - core_fom_stretch [stretch] unmet: tt: -184.7 dBc/Hz is not <= -188
   - quad_pn_stretch [stretch] not measured: not yet measured on the extracted view at any corner; bench: (quad-core phase-noise bench: later issue)
 ```
