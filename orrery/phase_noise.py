@@ -95,6 +95,11 @@ def cross_failures(x: dict) -> list[str]:
     return out
 
 
+def tran_name(name: str) -> str:
+    """A device noise source's name as a transient source (lower case, _): 'XM1 channel' -> 'xm1_channel'."""
+    return re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
+
+
 def transient_sources(dn: device_noise.DeviceNoise, f0: float) -> list[noise_tran.Source]:
     """Each two-terminal device noise current as a white source at its cycle-averaged PSD at f0.
 
@@ -113,8 +118,7 @@ def transient_sources(dn: device_noise.DeviceNoise, f0: float) -> list[noise_tra
             a, b = (next(n for n, v in w.items() if v == k) for k in (-1, 1))
         else:
             continue
-        name = re.sub(r"[^a-z0-9]+", "_", s.name.lower()).strip("_")
-        out.append(noise_tran.Source(name, a, b, float(s.at(f0).mean())))
+        out.append(noise_tran.Source(tran_name(s.name), a, b, float(s.at(f0).mean())))
     return out
 
 

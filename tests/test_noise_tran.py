@@ -10,7 +10,6 @@ import pytest
 from conftest import CI, record
 from orrery import kit, noise_tran as nt
 
-DUT = kit.BUILD / "main" / "extract" / "lc_core_extracted.spice"
 RUNS = CI / "noise_tran"
 # a representative source set (A^2/Hz); the design's own set is computed elsewhere
 DEV = [nt.Source("m1", "outp", "tail", 4e-22), nt.Source("m2", "outn", "tail", 4e-22),
@@ -101,9 +100,9 @@ def test_played_psd_matches(flow_result):
     core = flow_result.pn["tt"]
     srcs = phase_noise.transient_sources(core.noise, core.isf.pilot.f0)
     mean = core.noise.mean_psd(core.isf.pilot.f0)
+    by_name = {phase_noise.tran_name(k): v for k, v in mean.items()}
     for s in srcs:  # each stands for its device's .noise PSD
-        assert s.psd == pytest.approx(next(v for k, v in mean.items()
-                                           if re.sub(r"[^a-z0-9]+", "_", k.lower()) == s.name), rel=1e-12)
+        assert s.psd == pytest.approx(by_name[s.name], rel=1e-12)
     checks = nt.source_psd_check(RUNS / "psd", flow_result.out / "extract" / "lc_core_extracted.spice",
                                  "tt", srcs, seed=11)
     record("noise_tran_played_psd", {c.name: c.error_db for c in checks})
@@ -118,20 +117,28 @@ def test_psd_gate_edges(db, fails):
     assert bool(nt.psd_failures([c])) is fails
 
 
-def test_missized_source_caught(need_kit, monkeypatch):
+@pytest.fixture(scope="module")
+def dut(flow_result):
+    """The extracted core of CI's own flow run."""
+    return flow_result.out / "extract" / "lc_core_extracted.spice"
+
+
+def test_missized_source_caught(dut, monkeypatch):
     """sigma without the factor 2 (sqrt(psd/TS)): every source plays 3 dB too much."""
     monkeypatch.setattr(nt, "trrandom_sigma", lambda psd, ts=nt.TS: math.sqrt(psd / ts))
-    checks = nt.source_psd_check(RUNS / "psd_missized", DUT, "tt", DEV, seed=11, tstop=20e-9)
-    record("noise_tran_missized", {c.name: c.error_db for c in checks})
+    checks = nt.source_psd_check(RUNS / "psd_missized", dut, "tt", DEV, seed=11, tstop=20e-9)
+    bad = nt.psd_failures(checks)
+    record("fault_pn_source_missized", {"check": "played PSD vs .noise PSD", "caught": len(bad) == len(checks),
+                                        "says": f"{len(bad)} of {len(checks)} sources off: {bad}"})
     for c in checks:
         assert min(c.error_db) > nt.PSD_TOL_DB, f"{c.name}: mis-sized source not caught {c.error_db}"
 
 
 # --- (c) reproducibility ---------------------------------------------------------------------
-def test_fixed_seed_reproducible(need_kit):
+def test_fixed_seed_reproducible(dut):
     jobs = {"a": 5, "b": 5, "c": 6}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futs = {k: pool.submit(nt.crossings, RUNS / f"seed_{k}", DUT, "tt", DEV, 200, seed)
+        futs = {k: pool.submit(nt.crossings, RUNS / f"seed_{k}", dut, "tt", DEV, 200, seed)
                 for k, seed in jobs.items()}
         tc = {k: f.result()[0] for k, f in futs.items()}
     assert tc["a"].tobytes() == tc["b"].tobytes(), "same seed, different crossing times"

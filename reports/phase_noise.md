@@ -21,7 +21,7 @@ supply power of the same run (reference current included).
 
 ![ISF](pn_isf.png)
 
-| node | Gamma rms | Gamma mean (c0/2) | max abs |
+| node | Gamma rms | Gamma mean | max abs |
 |---|---|---|---|
 | outp | 0.362 | -0.007 | 0.569 |
 | outn | 0.363 | -0.007 | 0.570 |
@@ -41,26 +41,37 @@ tt -0.03 dB, ss -0.12 dB, ff -0.01 dB (limit 0.5 dB).
 
 | source | nodes (weights) | mean PSD at f0 (A^2/Hz) | min .. max | flicker at 1 Hz (A^2/Hz*Hz) | share at 1 MHz (%) |
 |---|---|---|---|---|---|
-| XM3 channel | {'tail': 1} | 1.68e-22 | 1.67e-22 .. 1.69e-22 | 1.46e-15 | 11.2 |
-| XM3 gate | {'iref': 1} | 7.59e-23 | 7.54e-23 .. 7.64e-23 | 0 | 2.6 |
-| XM1 channel | {'outp': 1, 'tail': -1} | 1.05e-22 | 4.56e-26 .. 2.76e-22 | 2.37e-15 | 14.5 |
-| XM1 gate | {'outn': 1, 'tail': -1} | 6.43e-25 | 2.33e-25 .. 9.14e-25 | 0 | 0.3 |
-| XM2 channel | {'outn': 1, 'tail': -1} | 1.05e-22 | 4.57e-26 .. 2.76e-22 | 2.36e-15 | 14.5 |
-| XM2 gate | {'outp': 1, 'tail': -1} | 6.43e-25 | 2.33e-25 .. 9.14e-25 | 0 | 0.3 |
-| XM4 channel | {'iref': 1} | 1.53e-23 | 1.51e-23 .. 1.55e-23 | 1.65e-16 | 32.2 |
-| XC1 cmim | {'outp': 1, 'outn': -1} | 2.65e-27 | 2.65e-27 .. 2.65e-27 | 0 | 0.0 |
-| XC2 cmim | {'outn': 1, 'outp': -1} | 2.65e-27 | 2.65e-27 .. 2.65e-27 | 0 | 0.0 |
-| XL1 coil | {'outp': 1} | 4.06e-23 | 4.06e-23 .. 4.06e-23 | 0 | 9.3 |
-| XL2 coil | {'outn': 1} | 4.06e-23 | 4.06e-23 .. 4.06e-23 | 0 | 9.3 |
-| XC3 varactor (outp) | {'outp': 1.0, 'outn': <function measure.<locals>.ratio at 0x7f0dd3fdfce0>} | 3.59e-23 | 2.1e-23 .. 5.17e-23 | 0 | 1.2 |
-| XC3 varactor (outn) | {'outn': 1.0} | 2.03e-23 | 1.18e-23 .. 2.9e-23 | 0 | 4.5 |
+| XM3 channel | tail: +1 | 1.68e-22 | 1.67e-22 .. 1.69e-22 | 1.46e-15 | 11.2 |
+| XM3 gate | iref: +1 | 7.59e-23 | 7.54e-23 .. 7.64e-23 | 0 | 2.6 |
+| XM1 channel | outp: +1, tail: -1 | 1.05e-22 | 4.56e-26 .. 2.76e-22 | 2.37e-15 | 14.5 |
+| XM1 gate | outn: +1, tail: -1 | 6.43e-25 | 2.33e-25 .. 9.14e-25 | 0 | 0.3 |
+| XM2 channel | outn: +1, tail: -1 | 1.05e-22 | 4.57e-26 .. 2.76e-22 | 2.36e-15 | 14.5 |
+| XM2 gate | outp: +1, tail: -1 | 6.43e-25 | 2.33e-25 .. 9.14e-25 | 0 | 0.3 |
+| XM4 channel | iref: +1 | 1.53e-23 | 1.51e-23 .. 1.55e-23 | 1.65e-16 | 32.2 |
+| XC1 cmim | outp: +1, outn: -1 | 2.65e-27 | 2.65e-27 .. 2.65e-27 | 0 | 0.0 |
+| XC2 cmim | outn: +1, outp: -1 | 2.65e-27 | 2.65e-27 .. 2.65e-27 | 0 | 0.0 |
+| XL1 coil | outp: +1 | 4.06e-23 | 4.06e-23 .. 4.06e-23 | 0 | 9.3 |
+| XL2 coil | outn: +1 | 4.06e-23 | 4.06e-23 .. 4.06e-23 | 0 | 9.3 |
+| XC3 varactor (outp) | outp: +1, outn: G12/G11 (phase, f) | 3.59e-23 | 2.1e-23 .. 5.17e-23 | 0 | 1.2 |
+| XC3 varactor (outn) | outn: +1 | 2.03e-23 | 1.18e-23 .. 2.9e-23 | 0 | 4.5 |
 
 How each device is treated: see `orrery/device_noise.py` (MOS channel and gate noise read at
 the drain and the gate, quasi-static over the cycle; the coils' resistors and the cmim's
 series resistor from `.noise`; the varactor as 4kT Re(Y) of a held copy, its two correlated
 currents into outp and outn split by Cholesky at each frequency).
 The readout is checked in CI against 4kT Re(Y) of the coil model computed from its element
-values (tests/test_phase_noise.py).
+values, and the varactor's against the conductance tank_parts.spice measures on its own
+copy (tests/test_phase_noise.py).
+
+The 1/f^3 region is the tail and mirror's flicker noise, turned into phase noise through the
+mean of the tail and mirror nodes' ISFs (the tail current pushes the frequency). That mean
+moves with the corner, and the 1/f^3 corner with it:
+
+| corner | Gamma_iref mean | Gamma_tail mean | 1/f^3 corner (kHz) |
+|---|---|---|---|
+| tt | -0.331 | +0.022 | 474 |
+| ss | -0.026 | -0.003 | 27 |
+| ff | -0.400 | +0.028 | 821 |
 
 The hand analysis' Leeson estimate (tank Q, pair gamma, no tail or mirror noise) gives FoM -188.4 dBc/Hz. The LTV result without the tail and mirror transistors (the tank and the pair: 54 % of S_phi at 1 MHz) is L(1 MHz) -107.1 dBc/Hz, FoM -187.3 dBc/Hz: within 1.0 dB of Leeson.
 
@@ -78,8 +89,8 @@ zero crossings (orrery/noise_tran.py).
 | noise transient | -104.86 (error -0.29 dB, limit 1) |
 | noise transient, 10x the PSD | -94.88 (moved +9.98 dB; 10 +- 0.5) |
 
-CPU: the LTV result at tt took 113 s (the pilot, reference and kicked runs and the
-frozen-bias noise; the linearity check's 2q run not counted) against 625 s for one noise
-transient of 20000 cycles: 5.5x (goal 20x). The mirror node's kicks take
+CPU: the LTV result at tt took 115 s (the pilot, reference and kicked runs and the
+frozen-bias noise; the linearity check's 2q run not counted) against 592 s for one noise
+transient of 20000 cycles: 5.2x (goal 20x). The mirror node's kicks take
 36 cycles each (it settles in 30) against the 8 the other nodes need: 60 % of
 every kicked run's cycles.
