@@ -50,7 +50,7 @@ coupled-oscillator model against sympy, ngspice .op and behavioural transients, 
 benches against independent extractions, the hand analysis against an ngspice .noise of the
 same tank, the whole flow in `build/ci/` (with the phase noise at three corners), the
 phase-noise method against the linear RLC result, the coil and varactor models' Nyquist noise
-and a fixed-seed noise transient (about 9 minutes of the run on 2 cores), and the planted
+and a fixed-seed noise transient (about 11 of its 20 minutes on 2 cores), and the planted
 faults (each must be caught), then
 prints the sign-off, the hand analysis, the model-against-transient errors, the table and the
 unmet list.
@@ -132,6 +132,23 @@ by the linear time-variant method, and checks it against a noise-driven transien
    reproducible), 20000 cycles; L(1 MHz) from the zero crossings' phase increments, flat
    over 10 MHz to 1 GHz. It must agree with the LTV result for those sources within 1 dB,
    and 10x the PSD must move it 10 +- 0.5 dB.
+
+Figures from `make pn` at this commit (reports/phase_noise.md), extracted core, vtune 1.2 V:
+
+| corner | L(100 kHz / 1 MHz / 10 MHz) (dBc/Hz) | FoM (dBc/Hz) | 1/f^3 corner | largest shares at 1 MHz |
+|---|---|---|---|---|
+| tt | -78.6 / -104.5 / -125.9 | -184.7 | 474 kHz | mirror XM4 32 %, pair 30 %, tail XM3 14 %, coils 19 % |
+| ss | -83.6 / -104.6 / -124.7 | -185.2 | 27 kHz | pair 51 %, coils 32 %, varactor 9 % |
+| ff | -77.3 / -104.3 / -126.5 | -184.4 | 821 kHz | mirror XM4 43 %, tail XM3 16 %, pair 23 % |
+
+core_fom (<= -182) is met at every corner; core_fom_stretch (<= -188) is in the unmet list.
+The mirror's flicker noise reaches the phase through frequency pushing by the tail current
+(the mirror node's ISF has a mean of -0.33 at tt, -0.03 at ss, -0.40 at ff): the tail
+filter of the next core revision is where the 1/f^3 region and the stretch figure are won.
+Cross-check at tt: transient -104.86 against LTV -104.58 dBc/Hz for the same sources
+(-0.28 dB), 10x the PSD +9.98 dB; in two CI runs the LTV took 60 and 66 s of CPU against
+665 and 617 s for one transient (11x and 9.3x; the goal was 20x: the mirror node's kicks
+need 36 cycles each).
 
 ## The coupled-oscillator model and the hand analysis (today)
 
