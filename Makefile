@@ -22,7 +22,7 @@ hand: $(VENV)/.installed
 	$(PY) -m orrery.hand
 
 # needs the core's extracted netlist (build/main): LTV phase noise at 32 phases per corner, the
-# 16-phase short form against it, the noise-transient cross-check: reports/phase_noise.md
+# flow's 16-phase short form against it, the noise-transient cross-check: reports/phase_noise.md
 pn: $(VENV)/.installed
 	$(PY) -m orrery.phase_noise
 

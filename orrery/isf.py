@@ -34,7 +34,6 @@ BENCH = "pn/isf.spice"
 SUPPORT = ("lc_core_tb.cir",)
 NODES = ("outp", "outn", "tail", "iref")  # every node a device noise current enters
 RAW_NODE = {"outp": "v(outp)", "outn": "v(outn)", "tail": "v(vtail)", "iref": "v(iref)"}
-NODE_PATH = {"outp": "outp", "outn": "outn", "tail": "tail", "iref": "iref"}  # inside lc_core
 SETTLE = 8e-9          # s: the bench's start-up kick has died out (amplitude settled to 1e-4)
 PILOT_CYCLES = 60      # cycles after SETTLE that the pilot run measures f0 and the period on
 # cycles from a kick to the next, and from a kick to its phase read-out. A tank or tail kick
@@ -74,7 +73,6 @@ class Isf:
     q: float                  # C, kick charge
     cpu_s: float              # the pilot, reference and kicked runs
     linearity: dict = field(default_factory=dict)  # {node: max|dphi(2q)-2dphi(q)|/max|2dphi(q)|}
-    cpu_check_s: float = 0.0  # the 2q run of the linearity check
 
     def per_coulomb(self, node: str) -> np.ndarray:
         """Gamma/q_max of a node, in rad/C; zero for a node held at AC ground."""
@@ -107,16 +105,7 @@ def _run(run_dir: Path, dut: Path, corner: kit.Corner, tstop: float, kicks: str)
     deck = ngspice.prepare(run_dir, BENCH, corner, dut, SUPPORT, dut_include="kicks.spice")
     (run_dir / "kicks.spice").write_text(kicks)
     (run_dir / "isf_params.ngs").write_text(f"*ng_script\nset tstop = {tstop:.6e}\n")
-    ngspice.execute(deck, what=f"ISF {run_dir.name} at {corner.name}")
-    raw = run_dir / "isf.raw"
-    if not raw.is_file():
-        raise IsfError(f"ISF {run_dir.name} at {corner.name}: ngspice wrote no isf.raw; see {run_dir}/ngspice.log")
-    try:
-        w = wave.read_raw(raw)
-    finally:
-        raw.unlink(missing_ok=True)  # waveforms are not kept
-    w["cpu_s"] = ngspice.cpu_seconds(run_dir)
-    return w
+    return ngspice.execute_waves(deck, "isf.raw", what=f"ISF {run_dir.name} at {corner.name}")
 
 
 def pilot(run_dir: Path, dut: Path, corner: kit.Corner, points: int) -> Pilot:
@@ -159,7 +148,7 @@ def kicks_include(sched, q: float) -> str:
     peak = 2 * q / KICK_WIDTH
     lines = [f"* {len(sched)} charge kicks of {q:g} C (1 ps triangles), written by orrery/isf.py", SAVE]
     for k, (node, _, t) in enumerate(sched):
-        lines.append(f"Ik{k} 0 {NODE_PATH[node]} pwl(0 0 {t:.9e} 0 {t + KICK_WIDTH / 2:.9e} "
+        lines.append(f"Ik{k} 0 {node} pwl(0 0 {t:.9e} 0 {t + KICK_WIDTH / 2:.9e} "
                      f"{peak:.6e} {t + KICK_WIDTH:.9e} 0)")
     return "\n".join(lines) + "\n"
 
@@ -206,5 +195,5 @@ def measure(run_root: Path, dut: Path, corner: str, phases: int, q: float = Q_KI
         for m, n in enumerate(NODES):
             one, two = (shifts[k][m * npp:(m + 1) * npp] for k in ("kick", "kick2"))
             lin[n] = float(np.max(np.abs(two - 2 * one)) / np.max(np.abs(two)))
-    cpu = p.cpu_s + runs["ref"]["cpu_s"] + runs["kick"]["cpu_s"]
-    return Isf(corner, p, xs, gamma, q, cpu, lin, runs["kick2"]["cpu_s"] if linearity else 0.0)
+    cpu = p.cpu_s + runs["ref"]["cpu_s"] + runs["kick"]["cpu_s"]  # the 2q check not counted
+    return Isf(corner, p, xs, gamma, q, cpu, lin)

@@ -15,12 +15,11 @@ L = kT / (R C^2 V0^2 (2 pi df)^2), the linear result (tests/test_phase_noise.py)
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
 OFFSETS = np.logspace(4, 8, 41)   # Hz: 10 kHz .. 100 MHz, 10 points per decade
-REPORT_OFFSETS = (1e5, 1e6, 1e7)
 
 
 def periodic_resample(y: np.ndarray, m: int) -> np.ndarray:
@@ -66,7 +65,6 @@ class PhaseNoise:
     by_device: dict               # {device: S_phi(1 MHz) share of the total}
     by_source: dict               # {source: S_phi at 1 MHz, rad^2/Hz}
     harmonics: int
-    extra: dict = field(default_factory=dict)
 
     def at(self, df: float) -> float:
         return float(np.interp(math.log10(df), np.log10(self.offsets), self.L))

@@ -13,7 +13,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import kit
+from . import kit, wave
 
 BENCHES = kit.REPO / "benches"
 BENCH_SUPPORT = ("lc_core_tb.cir", "osc_measure.ngs")
@@ -144,6 +144,24 @@ def execute(deck: Path, expect: int | None = None, nan_ok: tuple[str, ...] = ("f
         if any(math.isnan(v) for k, v in r.items() if k not in nan_ok):
             raise BenchError(f"{what}: NaN measurement {r}; see {log}")
     return rows
+
+
+def execute_waves(deck: Path, raw: str, expect: int | None = None, what: str = "") -> dict:
+    """execute(), then the binary raw file the bench wrote: {vector: samples, 'cpu_s': CPU s}.
+
+    The raw file is deleted either way: waveforms are big and are not kept.
+    """
+    deck = Path(deck)
+    path = deck.parent / raw
+    try:
+        execute(deck, expect, what=what)
+        if not path.is_file():
+            raise BenchError(f"{what or deck.name}: ngspice wrote no {raw}; see {deck.parent / 'ngspice.log'}")
+        w = wave.read_raw(path)
+    finally:
+        path.unlink(missing_ok=True)
+    w["cpu_s"] = cpu_seconds(deck.parent)
+    return w
 
 
 def cpu_seconds(run_dir: Path) -> float:

@@ -131,14 +131,7 @@ def _run(run_dir: Path, dut: Path, corner: kit.Corner, include: str, save: str,
     (run_dir / "noise.spice").write_text(include + f".save {save}\n")
     (run_dir / "pn_params.ngs").write_text(
         f"*ng_script\nset tstop = {tstop:.6e}\nset seed = {seed}\nset waves = ( {waves} )\n")
-    raw = run_dir / "waves.raw"
-    try:
-        ngspice.execute(deck, expect=1, what=f"noise transient {run_dir}")
-        w = wave.read_raw(raw)
-    finally:
-        raw.unlink(missing_ok=True)  # waveforms are big and are not kept
-    w["cpu_s"] = ngspice.cpu_seconds(run_dir)
-    return w
+    return ngspice.execute_waves(deck, "waves.raw", expect=1, what=f"noise transient {run_dir}")
 
 
 # --- the estimator ---------------------------------------------------------------------

@@ -4,8 +4,9 @@ noise at frozen bias (orrery/device_noise.py), combined by the LTV method (orrer
     python -m orrery.phase_noise [--phases 32] [--flow build/main] [--out build/pn]
 
 (`make pn`) measures the extracted core at each corner with `phases` kick phases, checks
-the 16-phase short form that CI runs against it, runs the noise-transient cross-check at tt
-and writes reports/phase_noise.md with its plots. Needs build/main (the flow's netlists).
+the flow's 16-phase short form (what CI runs; build/main/results.json) against it, runs
+the noise-transient cross-check at tt and writes reports/phase_noise.md with its plots.
+Needs build/main (`make core`).
 """
 from __future__ import annotations
 
@@ -231,13 +232,13 @@ def _row(c: str, r: CorePn) -> str:
             + ", ".join(f"{d} {v * 100:.0f} %" for d, v in top) + " |")
 
 
-def write_report(full: dict, short: dict, cross: dict, hand: dict | None, dut: Path) -> Path:
+def write_report(full: dict, d16: dict, cross: dict, hand: dict | None, dut: Path) -> Path:
+    """d16: {corner: L(1 MHz) of the flow's PHASES_CI run less the full run's} (dB)."""
     tt = full["tt"]
     plot_spectrum(full, PNG_SPECTRUM)
     plot_isf(tt, PNG_ISF)
     plot_shares(full, PNG_SHARES)
     table = "\n".join(_row(c, r) for c, r in full.items())
-    d16 = {c: short[c].pn.at(1e6) - full[c].pn.at(1e6) for c in full}
     lin = {c: max(r.isf.linearity.values()) for c, r in full.items()}
     g = tt.isf.gamma
     isf_lines = "\n".join(f"| {n} | {np.sqrt(np.mean(v ** 2)):.3f} | {v.mean():+.3f} | {np.abs(v).max():.3f} |"
@@ -344,18 +345,20 @@ every kicked run's cycles.
 def run(root: Path = kit.BUILD / "pn", flow_dir: Path = kit.BUILD / "main", phases: int = PHASES_FULL,
         corners=tuple(kit.CORNERS)) -> dict:
     dut = Path(flow_dir) / "extract" / "lc_core_extracted.spice"
-    if not dut.is_file():
-        raise PnError(f"{dut}: no extracted netlist; run `make core` first")
+    res = Path(flow_dir) / "results.json"
+    if not (dut.is_file() and res.is_file()):
+        raise PnError(f"{flow_dir}: no extracted netlist or results.json; run `make core` first")
     full = measure_corners(Path(root) / "full", dut, corners, phases, linearity=corners)
-    short = measure_corners(Path(root) / "short", dut, corners, PHASES_CI, linearity=())
-    for c in corners:
-        d = short[c].pn.at(1e6) - full[c].pn.at(1e6)
+    # the flow measured the same netlist with CI's short form (PHASES_CI): compare, not rerun
+    flow = json.loads(res.read_text())["meas"]["extracted"]
+    d16 = {c: flow[c]["pn_1mhz"] - full[c].pn.at(1e6) for c in corners}
+    for c, d in d16.items():
         if abs(d) > 0.5:
             raise PnError(f"{c}: {PHASES_CI} phases read L(1 MHz) {d:+.2f} dB off {phases}: CI's short form is too short")
     cross = cross_check(Path(root) / "tran", dut, full["tt"])
     hand_json = Path(flow_dir) / "hand" / "hand.json"
     hand = json.loads(hand_json.read_text()) if hand_json.is_file() else None
-    write_report(full, short, cross, hand, dut)
+    write_report(full, d16, cross, hand, dut)
     summary = {c: r.figures() for c, r in full.items()} | {"cross": cross}
     write_atomic(Path(root) / "pn.json", json.dumps(summary, indent=1, default=float))
     return summary

@@ -20,7 +20,7 @@ kit, that froze every row of the spec table; and the core's phase noise at every
 
 and, for a designer who wants one part: `make core` (the core's flow alone), `make hand` (the
 hand analysis and the model report, after `make core`), `make pn` (the phase-noise report
-after `make core`: 32 kick phases per corner, the 16-phase short form against it and the
+after `make core`: 32 kick phases per corner, the flow's 16-phase short form against it and the
 noise-transient cross-check: reports/phase_noise.md), `make sweep` (the longer
 model-against-transient sweep, about 15 s on 8 cores: reports/coupled_sweep.md).
 

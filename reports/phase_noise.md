@@ -89,8 +89,8 @@ zero crossings (orrery/noise_tran.py).
 | noise transient | -104.86 (error -0.29 dB, limit 1) |
 | noise transient, 10x the PSD | -94.88 (moved +9.98 dB; 10 +- 0.5) |
 
-CPU: the LTV result at tt took 115 s (the pilot, reference and kicked runs and the
-frozen-bias noise; the linearity check's 2q run not counted) against 592 s for one noise
-transient of 20000 cycles: 5.2x (goal 20x). The mirror node's kicks take
+CPU: the LTV result at tt took 125 s (the pilot, reference and kicked runs and the
+frozen-bias noise; the linearity check's 2q run not counted) against 768 s for one noise
+transient of 20000 cycles: 6.1x (goal 20x). The mirror node's kicks take
 36 cycles each (it settles in 30) against the 8 the other nodes need: 60 % of
 every kicked run's cycles.
