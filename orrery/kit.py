@@ -84,9 +84,12 @@ PMOS_HV = "sg13_hv_pmos"
 VARICAP = "sg13_hv_svaricap"
 CMIM = "cap_cmim"
 INDUCTOR = "inductor"  # LVS model name of the inductor2 PCell
+RHIGH = "rhigh"  # high-value poly resistor (gate, well and bias feeds of the coupling switch)
+WELL_DIODE = "ddnwpsub"  # kit n-well/p-substrate junction model: stand-in for a floating well
 
 VDD = 1.2  # V, core supply
-VTUNE_RANGE = (0.0, 2.4)  # V, varactor control: 0 .. 2*VDD, the switches' rail
+VBULK = 2 * VDD  # V, the coupling switches' n-well rail (the brief's 2*VDD)
+VTUNE_RANGE = (0.0, VBULK)  # V, varactor control: 0 .. 2*VDD, the switches' rail
 
 
 # --- corners -----------------------------------------------------------------
@@ -95,7 +98,8 @@ class Corner:
     name: str
     mos: str  # section of cornerMOSlv.lib / cornerMOShv.lib (hv carries the varactor)
     cap: str  # section of cornerCAP.lib
-    res: str  # section of cornerRES.lib (tap resistors)
+    res: str  # section of cornerRES.lib (tap and rhigh resistors)
+    dio: str  # section of cornerDIO.lib (the n-well junction stand-in of the coupling switch)
     temp: float  # degC
     vdd: float = VDD
 
@@ -106,6 +110,7 @@ class Corner:
                 f".lib cornerMOShv.lib {self.mos}",
                 f".lib cornerCAP.lib {self.cap}",
                 f".lib cornerRES.lib {self.res}",
+                f".lib cornerDIO.lib {self.dio}",
                 f".temp {self.temp:g}",
                 f".param vdd={self.vdd:g}",
             ]
@@ -115,9 +120,9 @@ class Corner:
 CORNERS: dict[str, Corner] = {
     c.name: c
     for c in (
-        Corner("tt", "mos_tt", "cap_typ", "res_typ", 27.0),
-        Corner("ss", "mos_ss", "cap_wcs", "res_wcs", 125.0),
-        Corner("ff", "mos_ff", "cap_bcs", "res_bcs", -40.0),
+        Corner("tt", "mos_tt", "cap_typ", "res_typ", "dio_tt", 27.0),
+        Corner("ss", "mos_ss", "cap_wcs", "res_wcs", "dio_ss", 125.0),
+        Corner("ff", "mos_ff", "cap_bcs", "res_bcs", "dio_ff", -40.0),
     )
 }
 
