@@ -6,13 +6,14 @@ PY := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all core hand pn sweep test clean venv
+.PHONY: all core hand pn coupling sweep test clean venv
 # the core from schematic to extracted sign-off, then the hand analysis and the model report,
-# then the phase-noise report
+# the phase-noise report, and the tank and coupling-switch co-design record
 all: $(VENV)/.installed
 	$(PY) -m orrery.flow
 	$(PY) -m orrery.hand
 	$(PY) -m orrery.phase_noise
+	$(PY) -m orrery.coupling
 
 core: $(VENV)/.installed
 	$(PY) -m orrery.flow
@@ -25,6 +26,12 @@ hand: $(VENV)/.installed
 # flow's 16-phase short form against it, the noise-transient cross-check: reports/phase_noise.md
 pn: $(VENV)/.installed
 	$(PY) -m orrery.phase_noise
+
+# the tank and coupling-switch co-design (schematic view): switch schemes and widths, tank
+# candidates, dual-core lock edges against the model, the ring of four at tt/ss/ff, loaded phase
+# noise: reports/coupling.md and its plots; prints the spec table with the ring_lock row
+coupling: $(VENV)/.installed
+	$(PY) -m orrery.coupling
 
 # the longer model-against-transient sweep: reports/coupled_sweep.md
 sweep: $(VENV)/.installed

@@ -2,7 +2,8 @@
 
 An independent check of orrery/coupled.py (thesis section 3.3): N single-ended cores
 (benches/coupled/behav_core.lib: RT || L || C with a hard-limiting I0*tanh(v/VS)
-transconductor) whose tank nodes are joined by resistors, simulated in ngspice; the phase
+transconductor) whose tank nodes are joined by resistors (or a resistor in parallel with a
+capacitor: a complex coupling admittance), simulated in ngspice; the phase
 shift, amplitude and lock are measured from the tank waveforms over the last cycles.
 
 Conventions: phase[k] is core k's fundamental phase minus core 0's, wrapped to (-pi, pi];
@@ -116,21 +117,24 @@ def _check(f0s, links, Q, RT, f_nom, A0, VS, tstop, window_cycles):
                          f"cycles, got {window_cycles} cycles in {tstop * f_nom:.1f}")
     out = []
     for link in links:
-        try:
-            i, j, r = link
-        except (TypeError, ValueError):
-            raise ValueError(f"links: expected (i, j, R_ohm) tuples, got {link!r}") from None
-        if not all(isinstance(c, numbers.Integral) and 0 <= c < len(f0s) for c in (i, j)) or i == j:
+        if not isinstance(link, (tuple, list)) or len(link) not in (3, 4):
+            raise ValueError(f"links: expected (i, j, R_ohm) or (i, j, R_ohm, C_farad) tuples, "
+                             f"got {link!r}")
+        i, j, r, *c = link
+        if not all(isinstance(k, numbers.Integral) and 0 <= k < len(f0s) for k in (i, j)) or i == j:
             raise ValueError(f"links: {link!r} must join two different cores among 0..{len(f0s) - 1}")
         if not _positive(r):
             raise ValueError(f"links: {link!r} needs a positive finite R_ohm")
-        out.append((int(i), int(j), float(r)))
+        if c and not _positive(c[0]):
+            raise ValueError(f"links: {link!r} needs a positive finite C_farad (or leave it out)")
+        out.append((int(i), int(j), float(r), float(c[0]) if c else 0.0))
     return [float(f) for f in f0s], out
 
 
 def simulate(run_dir, f0s, links, Q=10.0, RT=290.0, f_nom=20e9, A0=1.0, VS=None,
              tstop=None, window_cycles=WINDOW_CYCLES) -> TranResult:
-    """Simulate cores with tank resonances f0s (Hz) joined by links [(i, j, R_ohm)]; measure.
+    """Simulate cores with tank resonances f0s (Hz) joined by links [(i, j, R_ohm)] or
+    [(i, j, R_ohm, C_farad)] (R in parallel with C: a complex coupling admittance); measure.
 
     L = RT/(Q 2 pi f_nom) is common (so is RT), C sets each core's f0. I0 = pi A0/(4 RT) gives
     about A0 uncoupled. VS defaults to VS_REL*A0, tstop (s) to TSTOP_CYCLES/f_nom. The run
@@ -150,14 +154,17 @@ def simulate(run_dir, f0s, links, Q=10.0, RT=290.0, f_nom=20e9, A0=1.0, VS=None,
     tstart = tstop - window_cycles / f_nom
     lines = [f"* coupled behavioural LC cores, written by orrery.coupled_tran",
              f".include {LIB.name}"]
-    for k, f0 in enumerate(f0s):
+    phis = np.radians(START_STEP_DEG * np.arange(len(f0s)))
+    for k, (f0, phi) in enumerate(zip(f0s, phis)):
         C = 1 / ((2 * np.pi * f0) ** 2 * L)
-        phi = np.radians(START_STEP_DEG * k)
         # start on the core's own limit cycle, at phase phi: v = A0 sin(phi), i_L = -C w A0 cos(phi)
         vic, iic = A0 * np.sin(phi), -C * 2 * np.pi * f0 * A0 * np.cos(phi)
         lines.append(f"X{k} t{k} behav_core L={L:.9e} C={C:.9e} RT={RT:.9e} I0={I0:.9e} "
                      f"VS={VS:.9e} VIC={vic:.9e} IIC={iic:.9e}")
-    lines += [f"RC{n}_{i}_{j} t{i} t{j} {r:.9e}" for n, (i, j, r) in enumerate(links)]
+    lines += [f"RC{n}_{i}_{j} t{i} t{j} {r:.9e}" for n, (i, j, r, _) in enumerate(links)]
+    # a link capacitor starts at the difference of its tanks' start voltages (uic): no kick
+    lines += [f"CC{n}_{i}_{j} t{i} t{j} {c:.9e} ic={A0 * (np.sin(phis[i]) - np.sin(phis[j])):.9e}"
+              for n, (i, j, _, c) in enumerate(links) if c > 0]
     probes = " ".join(f"v(t{k})" for k in range(len(f0s)))
     lines += [".control", "set num_threads = 1", "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.6e} {tstop:.9e} {tstart:.9e} {step:.6e} uic",

@@ -222,8 +222,10 @@ cos^2 psi ~ a step, with the measured gamma).
 So the 5.2 dB gain needs the trim (untrimmed it would need r = {h['r_for_gain']:.2f}, a switch
 {sw['ss']['ron_w_kohm_um'] * 1e3 / (h['r_for_gain'] * h['RT_ohm']):.0f} um wide at ss), and the trim must leave no more than {h['residual_for_penalty'] * 100:.2f} % between the four
 tanks. The switch's DC Ron is a lower bound on its resistance over the swing (bulk at 2 VDD, it
-conducts over part of the cycle only) and its capacitance is not in these figures: the
-co-design issue measures both.
+conducts over part of the cycle only) and its capacitance is not in these figures. The
+co-design (reports/coupling.md) measured both: a switch at the tank's 1.2 V with its gate and well
+at AC ground loads an in-phase tank more than it couples, so the cell drawn there is AC-coupled at
+1.7 V with its gate and well following the channel; its lock range and r are measured there.
 
 ## The spec, frozen
 

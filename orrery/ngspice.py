@@ -27,7 +27,7 @@ class BenchError(RuntimeError):
     """A bench failed to run or to produce its measurement."""
 
 
-def kit_fixups(dut_text: str) -> str:
+def kit_fixups(dut_text: str, instances: tuple[str, ...] = ("xdut",)) -> str:
     """ngspice lines run after every `reset`, working around kit-model defects.
 
     sg13_hv_svaricap's n-well/substrate diode model `dsubw` has vj = 0.1 V, which
@@ -37,12 +37,13 @@ def kit_fixups(dut_text: str) -> str:
     vtune node, driven by the bench) and substrate, outside the tank: at 27 degC
     (where both laws agree) results are unchanged to all printed digits, and at 125 degC
     the vtune = 0 point (which runs either way) is unchanged too.
+    `instances` names every instance of the design in the bench (several cores: x0, x1, ...).
     """
     lines = ["*ng_script", "* written by orrery.ngspice.kit_fixups"]
     for line in dut_text.splitlines():
         words = line.split()
         if words and words[0][0] in "xX" and kit.VARICAP in words:
-            lines.append(f"altermod xdut.{words[0].lower()}:dsubw tlevc=1")
+            lines += [f"altermod {x}.{words[0].lower()}:dsubw tlevc=1" for x in instances]
     return "\n".join(lines) + "\n"
 
 

@@ -89,7 +89,7 @@ def tb_param(name: str) -> float:
 
 
 def _write_params(run_dir: Path, name: str, sizes: dict, keys: tuple[str, ...]) -> None:
-    lines = [f"* written by orrery.tank: sizes from {CORE_SCH.name} (its xschem netlist), "
+    lines = [f"* written by orrery.tank: sizes from the core's netlist ({CORE_SCH.name} unless a candidate), "
              "vtune points from orrery.kit"]
     lines += [f".param {k}={sizes[k]}" for k in keys]
     write_atomic(run_dir / name, "\n".join(lines) + "\n")
@@ -254,11 +254,12 @@ def pair_noise(run_dir: Path, corner: kit.Corner, sizes: dict, dut: Path) -> dic
             "flicker_slope": float(slope), "readout_cal": float(cal_ratio), "T_K": corner.temp + 273.15}
 
 
-def measure(run_root: Path, corner: str = "tt") -> dict:
-    """All figures at one corner; run folders below run_root (one per bench)."""
+def measure(run_root: Path, corner: str = "tt", dut: Path | None = None) -> dict:
+    """All figures at one corner; run folders below run_root (one per bench). dut: a core
+    netlist (a tank candidate, orrery/coupling.py); default the schematic's."""
     c = kit.corner(corner)
     run_root = Path(run_root)
-    dut = netlist.netlist(CORE_SCH, run_root / "netlist")
+    dut = Path(dut) if dut is not None else netlist.netlist(CORE_SCH, run_root / "netlist")
     sizes = core_sizes(dut)
     with ThreadPoolExecutor(max_workers=MAX_BENCHES) as pool:
         fp = pool.submit(parts, run_root / f"tank_parts_{corner}", c, sizes)

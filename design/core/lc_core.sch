@@ -76,16 +76,16 @@ C {lab_pin.sym} 500 130 0 0 {name=p21 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 530 130 0 1 {name=p22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 700 250 0 0 {name=C1
 model=cap_cmim
-w=3u
-l=3u
+w=2.6u
+l=2.6u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 700 220 0 0 {name=p23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 700 280 0 0 {name=p24 sig_type=std_logic lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 800 250 0 0 {name=C2
 model=cap_cmim
-w=3u
-l=3u
+w=2.6u
+l=2.6u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 800 220 0 0 {name=p25 sig_type=std_logic lab=outn}

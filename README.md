@@ -8,10 +8,13 @@ benches, laid-out and extracted views, Monte Carlo with trim, and a measured ans
 it hands the winner over (symbol, LEF, Verilog-A phase model, datasheet).
 
 Today it holds the spine, one LC core (`lc_core`) from schematic to extracted sign-off; the
-coupled-oscillator model (two cores in closed form, N cores as a network, a phasor solve),
-checked against behavioural transients; the hand analysis, from numbers measured on the
-kit, that froze every row of the spec table; and the core's phase noise at every corner
-(LTV method, without PSS), checked against a fixed-seed noise transient.
+coupled-oscillator model (two cores in closed form, N cores as a network with resistive or
+complex (R || C) links, a phasor solve), checked against behavioural transients; the hand
+analysis, from numbers measured on the kit, that froze every row of the spec table; the core's
+phase noise at every corner (LTV method, without PSS), checked against a fixed-seed noise
+transient; and the coupling switch cell (`coupling_switch`) designed together with the tank:
+transistor-level dual and ring benches lock four cores at the ring's worst 2.5 % pattern at
+tt, ss and ff (the ring_lock row on the schematic view; reports/coupling.md).
 
 ## Two commands
 
@@ -21,8 +24,11 @@ kit, that froze every row of the spec table; and the core's phase noise at every
 and, for a designer who wants one part: `make core` (the core's flow alone), `make hand` (the
 hand analysis and the model report, after `make core`), `make pn` (the phase-noise report
 after `make core`: 32 kick phases per corner, the flow's 16-phase short form against it and the
-noise-transient cross-check: reports/phase_noise.md), `make sweep` (the longer
-model-against-transient sweep, about 15 s on 8 cores: reports/coupled_sweep.md).
+noise-transient cross-check: reports/phase_noise.md), `make coupling` (the tank and switch
+co-design record: switch schemes and sizes, tank candidates, dual-core lock edges against the
+model, the ring of four at three corners, loaded phase noise: reports/coupling.md, after
+`make core`), `make sweep` (the longer model-against-transient sweep, about 15 s on 8 cores:
+reports/coupled_sweep.md).
 
 Both first make `.venv` from the pinned `requirements.txt` (Python 3.11). They need the
 tools of this machine kind on PATH (xschem, ngspice 45, KLayout, Magic) and the IHP kit at
@@ -63,10 +69,12 @@ unmet list.
 | `orrery/` (model) | `coupled.py` (the coupled-oscillator model: dual-core closed forms, N-core networks and their worst-case search, the phasor solve), `coupled_tran.py` (behavioural transient bench and its measurement), `coupled_check.py` (model against transient, case by case), `coupled_sweep.py` (`make sweep`), `model_report.py` (plots) |
 | `orrery/` (phase noise) | `isf.py` (ISF by charge kicks in .tran), `device_noise.py` (each device's noise at frozen bias along the cycle), `ltv.py` (the LTV sum), `noise_tran.py` (the fixed-seed noise transient and its phase-spectrum estimator), `wave.py` (raw files, zero crossings), `phase_noise.py` (per corner, the cross-check, `make pn`, reports/phase_noise.md) |
 | `orrery/` (hand analysis) | `tank.py` (kit benches: tank parts, passive tank, pair noise), `hand.py` (estimates, the design point, `reports/hand_analysis.md`) |
+| `orrery/` (coupling) | `switch.py` (the switch cell's 20 GHz two-port, its schemes and sweeps, the n-well junction stand-in), `coupled_cores.py` (transistor-level cores joined by switch cells: lock, tuning calibration, lock edge), `loaded_core.py` (a core loaded by its ring's switches in phase, for phase noise), `coupling.py` (tank candidates, the choice, `make coupling`, reports/coupling.md) |
 | `spec/orrery_spec.toml` | the specification table: every row of the brief |
 | `design/core/` | xschem schematic of the core |
+| `design/coupling_switch/` | xschem schematic and symbol of the coupling switch cell |
 | `models/inductor.lib` | our lumped model of the kit's inductor2 PCell (the kit has none) |
-| `benches/` | ngspice benches (control scripts): the core (`core_*.spice`), the tank and its parts (`tank_*.spice`), the pair's noise (`pair_noise.spice`), the switch's Ron (`switch_ron.spice`); `benches/coupled/` the behavioural core of the model's transients; `benches/pn/` the phase-noise benches (kicks, frozen-bias noise, noise transient) |
+| `benches/` | ngspice benches (control scripts): the core (`core_*.spice`), the tank and its parts (`tank_*.spice`), the pair's noise (`pair_noise.spice`), the switch's Ron (`switch_ron.spice`); `benches/coupled/` the behavioural core of the model's transients; `benches/pn/` the phase-noise benches (kicks, frozen-bias noise, noise transient); `benches/switch/` the switch cell's two-port (.ac, transient Fourier, Ron) and its alternative schemes; `benches/coupling/` coupled transistor-level cores |
 | `layout/` | KLayout layout generator (SG13_dev PCells, klayout.db) |
 | `signoff/` | DRC, LVS, guard-ring check, Magic extraction |
 | `tests/` | pytest; `tests/cases/` inputs the project writes |
@@ -78,12 +86,45 @@ NMOS cross-coupled pair (sg13_lv_nmos), NMOS tail mirror fed by a reference curr
 the bench, two single-ended inductor2 coils from VDD to each output, a differential
 sg13_hv_svaricap with its n-well on `vtune`, and two antiparallel cap_cmim. The tuning
 control range is 0 to 2.4 V: the 2·VDD rail that the coupling switches' bulks need anyway.
+The co-design (below) shrank the fixed cmims from 3 to 2.6 um (the layout generator's smallest
+DRC-clean size) to leave room in the tank for the switches and the trim bank.
 
 Measured figures per corner, schematic against extracted, are in `reports/lc_core.md`
-(regenerated by `make`). At this commit the extracted core at tt runs at 19.41 GHz at
-vtune = 1.2 V with 1.12 V peak differential swing and 3.59 mW from 1.2 V, and tunes
-18.35 to 21.59 GHz over 0 to 2.4 V; the guard ring's outer edge is 26.45 x 24.69 um
-(the two coils beside it make the whole cell 396.5 x 180.0 um).
+(regenerated by `make`). At this commit the extracted core at tt runs at 19.95 GHz at
+vtune = 1.2 V with 1.15 V peak differential swing and 3.59 mW from 1.2 V, and tunes
+18.81 to 22.33 GHz over 0 to 2.4 V (ss 18.91-22.22, ff 18.67-22.42); FoM at 1 MHz -184.3 /
+-185.3 / -184.0 dBc/Hz (tt / ss / ff, 16 phases); the guard ring's outer edge is
+25.65 x 24.69 um.
+
+## The coupling switch and the tank, designed together (today)
+
+`make coupling` writes reports/coupling.md (with reports/coupling_tradeoff.png and
+reports/coupling_switch.png); CI runs its short form (tests/test_coupling.py: the drawn point at
+tt, ss and ff). All at schematic level; the layout is the next issue's.
+
+- The cell `coupling_switch` (design/coupling_switch): per side two mirrored sg13_hv_pmos,
+  2 x 9 um, L 0.4 um, AC-coupled through 14 x 14 um cmims to sit at 1.7 V (a rhigh divider
+  from vbulk to vdd) instead of the tank's 1.2 V; gate (en: 0 V on, 2.4 V off) and n-well
+  (vbulk, 2.4 V) fed through 50 kohm rhigh and tied at RF by a 5 x 5 um cmim, so they follow the
+  channel. At tt and 20 GHz per tank node: coupling Gs 1.44 mS (Bs 0.63), in-phase load Gcm
+  0.063 mS; the issue's DC-coupled switch with gate and well at AC ground, at the same 18 um:
+  Gs 0.15 mS against a Gcm of 0.38 mS (it loads an in-phase tank more than it couples).
+- The n-well has no junction in the device model: benches add the kit's `ddnwpsub` diode sized
+  from the well a layout needs (kit DRC rule values), inside the cell's subckt, not in the
+  schematic (LVS would not match it); the layout replaces it with the drawn well.
+- Lock: a transistor-level dual core (the ring's worst case: one working link and one in-phase
+  cell per core) locks up to 4.25 / 3.58 / 5.42 % tank mismatch (tt / ss / ff), 1.67 / 1.40 /
+  2.13 times the brief's 2.5 %; eq. 3.25 with the cell's conductance at the swing it carries at
+  the edge predicts 4.23 / 3.23 / 5.40 % (+0.6 / +10.8 / +0.2 %). A core counts as locked only
+  while it keeps half its free amplitude: at ss a neighbour quenches it first.
+- The ring of four at the model's worst 2.5 % pattern locks in phase at tt, ss and ff (the
+  ring_lock row, shown on the schematic view in brackets until the layout); its link phases
+  are eq. 3.73's within 1 deg. At 1.1 x the measured edge only pairs lock; at 0.9 x all four.
+- Loading: with its ring's two cells on and in phase, the core's phase noise without the switch
+  channels (their noise cancels in the quad) is at most 0.38 dB worse in its 1/f^2 part (ss);
+  the quad gain left is 6.02 - loading - the trim residual's penalty = 5.79 / 5.60 / 5.80 dB.
+- Junctions: p+ source/drain stays at least 0.16 V below its well over the swing, at every
+  corner, on and off.
 
 ## How the steps are done, and what the kit needed
 
@@ -161,11 +202,12 @@ Figures from `make` at this commit (reports/coupled_model.md, reports/hand_analy
   0.1 deg of the closed form); the chain's centre link sees twice the ring's drop; the DC
   network model (eq. 3.73) reads the chain's centre link low near lock and says it locks at
   2.25 % where the transient and the phasor solve do not.
-- Kit at tt: passive tank Q 9.63 (9.68 from its parts), coil Q 13.3, varactor Q 24 at 1.2 V,
-  pair gamma 0.88; the extracted core's R_d 602 ohm (RT 301 ohm) at 19.41 GHz.
-  Leeson L(1 MHz) -108.2 dBc/Hz, FoM -188.4 dBc/Hz without tail noise (eq. 3.3 as printed,
-  with 4kT, reads 6 dB worse: the thesis drops the 1/4 of its (f0/(2Q df))^2).
-- Coupling: K = Q x 2.5 % = 0.24; r 3.20 keeps a 1.3x lock range (RC 962 ohm, a sg13_hv_pmos
-  switch of 59 um at tt, 73 um at ss, DC); untrimmed the penalty is 1.39 dB (gain 4.63 dB), so
-  the 5.2 dB row needs the trim, whose residual spread must stay under 1.96 %.
+- Kit at tt: passive tank Q 9.47 (9.52 from its parts), pair gamma 0.88; the extracted core's
+  R_d 609 ohm (RT 305 ohm) at 19.95 GHz. Leeson L(1 MHz) -107.9 dBc/Hz, FoM -188.4 dBc/Hz
+  without tail noise (eq. 3.3 as printed, with 4kT, reads 6 dB worse: the thesis drops the 1/4
+  of its (f0/(2Q df))^2).
+- Coupling, by hand: K = Q x 2.5 % = 0.24; r 3.25 keeps a 1.3x lock range (RC 989 ohm);
+  untrimmed the penalty is 1.37 dB (gain 4.65 dB), so the 5.2 dB row needs the trim, whose
+  residual spread must stay under 1.97 %. The DC Ron sizing there is superseded by the
+  measured co-design above.
 - Every spec row is frozen at the brief's figure, with the estimate beside it.

@@ -11,24 +11,24 @@ flow's extracted view.
 |---|---|
 | coil (our lumped model, d 100 um, w 10 um) | L 256.3 pH, Q 13.31 (with its substrate branch) |
 | varactor at vtune 1.2 V (gates at VDD) | C 75.6 fF, Q 24.0 |
-| cmim (one of two) | C 13.98 fF, Q 10350 |
-| passive tank at vtune 1.2 V | f_res 21.794 GHz, R_d 683 ohm, Q 9.63 (phase slope) / 9.68 (from the parts) |
+| cmim (one of two) | C 10.56 fF, Q 13707 |
+| passive tank at vtune 1.2 V | f_res 22.558 GHz, R_d 695 ohm, Q 9.47 (phase slope) / 9.52 (from the parts) |
 | pair device at the balanced point | I_d 1.303 mA, gm 6.70 mS, gamma 0.884, flicker corner 39.1 MHz |
 | switch sg13_hv_pmos, L 0.4 um, bulk 2.4 V | Ron W 57.2 / 70.6 / 39.9 kohm um (tt/ss/ff); bulk at 1.2 V: 14.2 |
 
 ## The core (extracted, tt)
 
-f0 19.412 GHz, A_d 1.120 V, P 3.594 mW, so I_DC = P/VDD - I_ref
-= 2.745 mA. At f0 the tank's R_d = Q w L_d = 602 ohm (RT = 301 ohm
-single-ended). eta_V = 0.933, eta_I = 0.678 (hard switching: 0.637), F = 1 + gamma = 1.884.
+f0 19.953 GHz, A_d 1.146 V, P 3.592 mW, so I_DC = P/VDD - I_ref
+= 2.744 mA. At f0 the tank's R_d = Q w L_d = 609 ohm (RT = 304 ohm
+single-ended). eta_V = 0.955, eta_I = 0.686 (hard switching: 0.637), F = 1 + gamma = 1.884.
 
 | estimate | value |
 |---|---|
-| Leeson L(1 MHz) | -108.2 dBc/Hz |
+| Leeson L(1 MHz) | -107.9 dBc/Hz |
 | FoM from it (P with I_ref) | -188.4 dBc/Hz |
 | FoM_min = 10 log10(kT F/(eta_I eta_V Q^2)/1 mW) | -188.8 dBc/Hz (= Leeson with the core's own power: -188.8) |
 | the same with 4kT (eq. 3.3 as printed) | -182.7 dBc/Hz |
-| tuning band from the tank's C plus the devices' 15.8 fF | 19.27-23.28 GHz (20.0 %) |
+| tuning band from the tank's C plus the devices' 15.9 fF | 19.79-24.20 GHz (22.1 %) |
 
 Not in these estimates: the tail mirror's noise (its flicker, times the mirror ratio, reaches the
 tank through the tail node) and the pair's flicker upconversion; the FoM row's limit leaves
@@ -37,26 +37,28 @@ them 6.4 dB.
 ## The coupling (model: reports/coupled_model.md)
 
 The brief's worst case is a 2.5 % tank spread; the ring's worst pattern is two dual cores
-each with the whole spread, so K = Q x 0.025 = 0.241 and the ring locks for r < 1/K = 4.16.
+each with the whole spread, so K = Q x 0.025 = 0.237 and the ring locks for r < 1/K = 4.22.
 Chosen: the largest r (the narrowest switch, least capacitance on the tank) that keeps a
-1.3x lock range at that spread, r = 3.20: RC = r RT = 962 ohm per switch, theta
-50.3 deg, a = 0.899, penalty 1.39 dB by eq. 3.68 (1.37 dB before its
+1.3x lock range at that spread, r = 3.25: RC = r RT = 989 ohm per switch, theta
+50.3 deg, a = 0.900, penalty 1.37 dB by eq. 3.68 (1.35 dB before its
 cos^2 psi ~ a step, with the measured gamma).
 
 | | value |
 |---|---|
-| quad-core gain, untrimmed, worst 2.5 % | 6.02 - 1.39 = 4.63 dB |
-| r for a 5.2 dB gain untrimmed | 2.09 (RC 630 ohm) |
-| residual spread after trim for <= 0.8 dB at the chosen r | 1.96 % |
-| switch W for RC = 962 ohm (bulk 2.4 V, tt / ss / ff) | 59 / 73 / 41 um |
-| switch W at the lock limit RC = 1250 ohm (tt / ss / ff) | 46 / 56 / 32 um |
-| quad-core L(1 MHz), ideal | -114.2 dBc/Hz |
+| quad-core gain, untrimmed, worst 2.5 % | 6.02 - 1.37 = 4.65 dB |
+| r for a 5.2 dB gain untrimmed | 2.16 (RC 656 ohm) |
+| residual spread after trim for <= 0.8 dB at the chosen r | 1.97 % |
+| switch W for RC = 989 ohm (bulk 2.4 V, tt / ss / ff) | 58 / 71 / 40 um |
+| switch W at the lock limit RC = 1285 ohm (tt / ss / ff) | 45 / 55 / 31 um |
+| quad-core L(1 MHz), ideal | -114.0 dBc/Hz |
 
-So the 5.2 dB gain needs the trim (untrimmed it would need r = 2.09, a switch
-112 um wide at ss), and the trim must leave no more than 1.96 % between the four
+So the 5.2 dB gain needs the trim (untrimmed it would need r = 2.16, a switch
+108 um wide at ss), and the trim must leave no more than 1.97 % between the four
 tanks. The switch's DC Ron is a lower bound on its resistance over the swing (bulk at 2 VDD, it
-conducts over part of the cycle only) and its capacitance is not in these figures: the
-co-design issue measures both.
+conducts over part of the cycle only) and its capacitance is not in these figures. The
+co-design (reports/coupling.md) measured both: a switch at the tank's 1.2 V with its gate and well
+at AC ground loads an in-phase tank more than it couples, so the cell drawn there is AC-coupled at
+1.7 V with its gate and well following the channel; its lock range and r are measured there.
 
 ## The spec, frozen
 
@@ -64,11 +66,11 @@ Every row keeps the brief's figure; the reason is the estimate beside it.
 
 | row | brief | frozen limit | hand estimate | frozen because |
 |---|---|---|---|---|
-| tuning_range | >= 10 %, covers 19-21 GHz | >= 10 % | 20.0 % (19.27-23.28 GHz); schematic measures 18.6 % (19.09-22.80 GHz) | Hand: the tank's C at vtune 0 and 2.4 V plus the active devices' C gives about 20 % on the schematic (reports/hand_analysis.md); the extracted core measures 15-17 %. Kept. |
+| tuning_range | >= 10 %, covers 19-21 GHz | >= 10 % | 22.1 % (19.79-24.20 GHz); schematic measures 20.3 % (19.60-23.67 GHz) | Hand: the tank's C at vtune 0 and 2.4 V plus the active devices' C gives about 20 % on the schematic (reports/hand_analysis.md); the extracted core measures 15-17 %. Kept. |
 | core_power | <= 10 mW | <= 10 mW | 3.90 mW nominal, 3.59 mW measured | Hand: VDD x (12 + 1) x 250 uA = 3.9 mW nominal per core; 10 mW leaves room for the tail filter and trim. Kept. |
 | core_fom | <= -182 dBc/Hz | <= -182 dBc/Hz | -188.4 dBc/Hz (tank + pair; no tail noise) | Hand: Leeson with the measured tank Q, gamma and the extracted core's amplitude and power gives about -188 dBc/Hz without tail noise; -182 leaves about 6 dB for the tail mirror and flicker upconversion. Kept. |
-| quad_pn_gain | >= 5.2 dB | >= 5.2 dB | 4.63 dB untrimmed at 2.5 %; 6.02 dB less the residual's penalty after trim | Hand: 6.02 dB less the mismatch penalty; at the worst 2.5 % spread with the r chosen for a 1.3x lock margin the penalty is about 1.4 dB (4.6 dB gain), so the row is met only with the trim, whose residual spread must stay below about 2 %. Kept. |
-| ring_lock | all 4 lock | >= 4 cores locked | locks with 1.3x margin at r = 3.20 (K r = 0.77) | Hand: the ring's worst 2.5 % pattern is a dual core with K = Q x 0.025 = 0.24; it locks for r < 4.2, and r 3.2 keeps a 1.3x margin (RC about 960 ohm). Kept. |
-| mc_trim_penalty | <= 0.8 dB | <= 0.8 dB | <= 0.8 dB for a residual spread <= 1.96 % at r = 3.20 | Hand: at r 3.2 the penalty stays within 0.8 dB for a residual tank spread up to about 2 % after trim; a 4-bit trim with a step well under that makes it. Kept. |
+| quad_pn_gain | >= 5.2 dB | >= 5.2 dB | 4.65 dB untrimmed at 2.5 %; 6.02 dB less the residual's penalty after trim | Hand: 6.02 dB less the mismatch penalty; at the worst 2.5 % spread with the r chosen for a 1.3x lock margin the penalty is about 1.4 dB (4.6 dB gain), so the row is met only with the trim, whose residual spread must stay below about 2 %. Kept. |
+| ring_lock | all 4 lock | >= 4 cores locked | locks with 1.3x margin at r = 3.25 (K r = 0.77) | Hand: the ring's worst 2.5 % pattern is a dual core with K = Q x 0.025 = 0.24; it locks for r < 4.2, and r 3.2 keeps a 1.3x margin (RC about 960 ohm). Kept. |
+| mc_trim_penalty | <= 0.8 dB | <= 0.8 dB | <= 0.8 dB for a residual spread <= 1.97 % at r = 3.25 | Hand: at r 3.2 the penalty stays within 0.8 dB for a residual tank spread up to about 2 % after trim; a 4-bit trim with a step well under that makes it. Kept. |
 | core_fom_stretch | <= -188 dBc/Hz | <= -188 dBc/Hz | -188.4 dBc/Hz (tank + pair; no tail noise) | Hand: the Leeson estimate (about -188 dBc/Hz) sits at this figure with no tail noise at all; reaching it needs a higher tank Q (coil Q 13 limits). Kept as a stretch. |
-| quad_pn_stretch | <= -117 dBc/Hz | <= -117 dBc/Hz | -114.2 dBc/Hz (ideal 6.02 dB below -108.2) | Hand: single-core Leeson about -108 dBc/Hz at 1 MHz, so four ideally coupled cores give about -114; -117 needs about 3 dB more tank Q or swing. Kept as a stretch. |
+| quad_pn_stretch | <= -117 dBc/Hz | <= -117 dBc/Hz | -114.0 dBc/Hz (ideal 6.02 dB below -107.9) | Hand: single-core Leeson about -108 dBc/Hz at 1 MHz, so four ideally coupled cores give about -114; -117 needs about 3 dB more tank Q or swing. Kept as a stretch. |
