@@ -178,18 +178,19 @@ Figures from `make pn` at this commit (reports/phase_noise.md), extracted core, 
 
 | corner | L(100 kHz / 1 MHz / 10 MHz) (dBc/Hz) | FoM (dBc/Hz) | 1/f^3 corner | largest shares at 1 MHz |
 |---|---|---|---|---|
-| tt | -78.6 / -104.5 / -125.9 | -184.7 | 474 kHz | mirror XM4 32 %, pair 30 %, tail XM3 14 %, coils 19 % |
-| ss | -83.6 / -104.6 / -124.7 | -185.2 | 27 kHz | pair 51 %, coils 32 %, varactor 9 % |
-| ff | -77.3 / -104.3 / -126.5 | -184.4 | 821 kHz | mirror XM4 43 %, tail XM3 16 %, pair 23 % |
+| tt | -77.5 / -103.8 / -125.6 | -184.3 | 580 kHz | mirror XM4 37 %, pair 28 % |
+| ss | -83.4 / -104.4 / -124.5 | -185.2 | 28 kHz | pair 51 %, coil XL2 16 % |
+| ff | -76.4 / -103.7 / -126.2 | -184.0 | 943 kHz | mirror XM4 47 %, tail XM3 15 %, pair 22 % |
 
 core_fom (<= -182) is met at every corner; core_fom_stretch (<= -188) is in the unmet list.
-The mirror's flicker noise reaches the phase through frequency pushing by the tail current
-(the mirror node's ISF has a mean of -0.33 at tt, -0.03 at ss, -0.40 at ff): the tail
-filter of the next core revision is where the 1/f^3 region and the stretch figure are won.
-Cross-check at tt: transient -104.86 against LTV -104.58 dBc/Hz for the same sources
-(-0.28 dB), 10x the PSD +9.98 dB; in two CI runs the LTV took 60 and 66 s of CPU against
-665 and 617 s for one transient (11x and 9.3x; the goal was 20x: the mirror node's kicks
-need 36 cycles each).
+The mirror's flicker noise reaches the phase through frequency pushing by the tail current:
+the tail filter of the next core revision is where the 1/f^3 region and the stretch figure
+are won. (The smaller fixed cmims of the co-design cost 0.4 dB of FoM at tt against the last
+commit's -184.7: the pair's current-dependent capacitance is a larger share of the tank.)
+Cross-check at tt: transient -104.24 against LTV -104.07 dBc/Hz for the same sources
+(-0.17 dB), 10x the PSD +10.01 dB (`make pn` on 8 cores; the earlier CI runs took 60 to 66 s
+of LTV CPU against 617 to 665 s for one transient: 9.3x to 11x; the goal was 20x: the mirror
+node's kicks need 36 cycles each).
 
 ## The coupled-oscillator model and the hand analysis (today)
 

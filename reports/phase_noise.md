@@ -9,9 +9,9 @@ supply power of the same run (reference current included).
 
 | corner | f0 (GHz) | P (mW) | q_max (fC) | L(100 kHz) | L(1 MHz) | L(10 MHz) | FoM (dBc/Hz) | 1/f^3 corner (kHz) | largest shares at 1 MHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 19.417 | 3.59 | 147 | -78.6 | -104.5 | -125.9 | -184.7 | 474 | XM4 32 %, XM2 15 %, XM1 15 % |
-| ss | 19.419 | 3.29 | 133 | -83.6 | -104.6 | -124.7 | -185.2 | 27 | XM2 26 %, XM1 25 %, XL2 16 % |
-| ff | 19.368 | 3.70 | 149 | -77.3 | -104.3 | -126.5 | -184.4 | 821 | XM4 43 %, XM3 16 %, XM2 11 % |
+| tt | 19.959 | 3.59 | 142 | -77.5 | -103.8 | -125.6 | -184.3 | 580 | XM4 37 %, XM2 14 %, XM1 14 % |
+| ss | 20.022 | 3.30 | 129 | -83.4 | -104.4 | -124.5 | -185.2 | 28 | XM2 26 %, XM1 25 %, XL2 16 % |
+| ff | 19.850 | 3.70 | 145 | -76.4 | -103.7 | -126.2 | -184.0 | 943 | XM4 47 %, XM3 15 %, XM2 11 % |
 
 ![L(df)](pn_spectrum.png)
 
@@ -23,37 +23,37 @@ supply power of the same run (reference current included).
 
 | node | Gamma rms | Gamma mean | max abs |
 |---|---|---|---|
-| outp | 0.362 | -0.007 | 0.569 |
-| outn | 0.363 | -0.007 | 0.570 |
-| tail | 0.167 | +0.022 | 0.263 |
-| iref | 0.339 | -0.331 | 0.430 |
+| outp | 0.363 | -0.008 | 0.573 |
+| outn | 0.364 | -0.007 | 0.574 |
+| tail | 0.168 | +0.025 | 0.266 |
+| iref | 0.374 | -0.367 | 0.466 |
 
 A kick into the mirror node (iref) shifts the phase by nearly the same amount at every phase
 (a large mean): it moves the tail current for about 30 cycles (the mirror's time
 constant is about 4 to 5 cycles), and the tail current pushes the frequency. Its kicks are
 read 30 cycles later; the others 4.
 Linearity (dphi(2q) against 2 dphi(q), worst node, as a fraction of the largest shift):
-tt 3.5 %, ss 3.4 %, ff 4.2 % (limit 5 %).
+tt 3.6 %, ss 3.1 %, ff 4.2 % (limit 5 %).
 16 phases (what CI runs) against 32: L(1 MHz) differs by
-tt -0.03 dB, ss -0.12 dB, ff -0.01 dB (limit 0.5 dB).
+tt -0.02 dB, ss -0.11 dB, ff -0.01 dB (limit 0.5 dB).
 
 ## Device noise (tt, at f0, over the cycle)
 
 | source | nodes (weights) | mean PSD at f0 (A^2/Hz) | min .. max | flicker at 1 Hz (A^2/Hz*Hz) | share at 1 MHz (%) |
 |---|---|---|---|---|---|
-| XM3 channel | tail: +1 | 1.68e-22 | 1.67e-22 .. 1.69e-22 | 1.46e-15 | 11.2 |
-| XM3 gate | iref: +1 | 7.59e-23 | 7.54e-23 .. 7.64e-23 | 0 | 2.6 |
-| XM1 channel | outp: +1, tail: -1 | 1.05e-22 | 4.56e-26 .. 2.76e-22 | 2.37e-15 | 14.5 |
-| XM1 gate | outn: +1, tail: -1 | 6.43e-25 | 2.33e-25 .. 9.14e-25 | 0 | 0.3 |
-| XM2 channel | outn: +1, tail: -1 | 1.05e-22 | 4.57e-26 .. 2.76e-22 | 2.36e-15 | 14.5 |
-| XM2 gate | outp: +1, tail: -1 | 6.43e-25 | 2.33e-25 .. 9.14e-25 | 0 | 0.3 |
-| XM4 channel | iref: +1 | 1.53e-23 | 1.51e-23 .. 1.55e-23 | 1.65e-16 | 32.2 |
-| XC1 cmim | outp: +1, outn: -1 | 2.65e-27 | 2.65e-27 .. 2.65e-27 | 0 | 0.0 |
-| XC2 cmim | outn: +1, outp: -1 | 2.65e-27 | 2.65e-27 .. 2.65e-27 | 0 | 0.0 |
-| XL1 coil | outp: +1 | 4.06e-23 | 4.06e-23 .. 4.06e-23 | 0 | 9.3 |
-| XL2 coil | outn: +1 | 4.06e-23 | 4.06e-23 .. 4.06e-23 | 0 | 9.3 |
-| XC3 varactor (outp) | outp: +1, outn: G12/G11 (phase, f) | 3.59e-23 | 2.1e-23 .. 5.17e-23 | 0 | 1.2 |
-| XC3 varactor (outn) | outn: +1 | 2.03e-23 | 1.18e-23 .. 2.9e-23 | 0 | 4.5 |
+| XM3 channel | tail: +1 | 1.68e-22 | 1.68e-22 .. 1.69e-22 | 1.46e-15 | 10.9 |
+| XM3 gate | iref: +1 | 8.01e-23 | 7.96e-23 .. 8.06e-23 | 0 | 2.5 |
+| XM1 channel | outp: +1, tail: -1 | 1.06e-22 | 4.6e-26 .. 2.84e-22 | 2.32e-15 | 13.5 |
+| XM1 gate | outn: +1, tail: -1 | 6.77e-25 | 2.45e-25 .. 9.66e-25 | 0 | 0.3 |
+| XM2 channel | outn: +1, tail: -1 | 1.06e-22 | 4.61e-26 .. 2.84e-22 | 2.32e-15 | 13.6 |
+| XM2 gate | outp: +1, tail: -1 | 6.77e-25 | 2.45e-25 .. 9.66e-25 | 0 | 0.3 |
+| XM4 channel | iref: +1 | 1.54e-23 | 1.52e-23 .. 1.55e-23 | 1.65e-16 | 36.6 |
+| XC1 cmim | outp: +1, outn: -1 | 1.6e-27 | 1.6e-27 .. 1.6e-27 | 0 | 0.0 |
+| XC2 cmim | outn: +1, outp: -1 | 1.6e-27 | 1.6e-27 .. 1.6e-27 | 0 | 0.0 |
+| XL1 coil | outp: +1 | 3.86e-23 | 3.86e-23 .. 3.86e-23 | 0 | 8.3 |
+| XL2 coil | outn: +1 | 3.86e-23 | 3.86e-23 .. 3.86e-23 | 0 | 8.2 |
+| XC3 varactor (outp) | outp: +1, outn: G12/G11 (phase, f) | 3.63e-23 | 2.11e-23 .. 5.24e-23 | 0 | 1.2 |
+| XC3 varactor (outn) | outn: +1 | 2.13e-23 | 1.22e-23 .. 3.05e-23 | 0 | 4.4 |
 
 How each device is treated: see `orrery/device_noise.py` (MOS channel and gate noise read at
 the drain and the gate, quasi-static over the cycle; the coils' resistors and the cmim's
@@ -69,11 +69,11 @@ moves with the corner, and the 1/f^3 corner with it:
 
 | corner | Gamma_iref mean | Gamma_tail mean | 1/f^3 corner (kHz) |
 |---|---|---|---|
-| tt | -0.331 | +0.022 | 474 |
-| ss | -0.026 | -0.003 | 27 |
-| ff | -0.400 | +0.028 | 821 |
+| tt | -0.367 | +0.025 | 580 |
+| ss | -0.056 | +0.000 | 28 |
+| ff | -0.432 | +0.031 | 943 |
 
-The hand analysis' Leeson estimate (tank Q, pair gamma, no tail or mirror noise) gives FoM -188.4 dBc/Hz. The LTV result without the tail and mirror transistors (the tank and the pair: 54 % of S_phi at 1 MHz) is L(1 MHz) -107.1 dBc/Hz, FoM -187.3 dBc/Hz: within 1.0 dB of Leeson.
+The hand analysis' Leeson estimate (tank Q, pair gamma, no tail or mirror noise) gives FoM -188.4 dBc/Hz. The LTV result without the tail and mirror transistors (the tank and the pair: 50 % of S_phi at 1 MHz) is L(1 MHz) -106.9 dBc/Hz, FoM -187.3 dBc/Hz: within 1.1 dB of Leeson.
 
 ## Cross-check: a noise-driven transient (tt)
 
@@ -85,12 +85,12 @@ zero crossings (orrery/noise_tran.py).
 
 | | L(1 MHz) (dBc/Hz) |
 |---|---|
-| LTV, the same sources | -104.57 |
-| noise transient | -104.86 (error -0.29 dB, limit 1) |
-| noise transient, 10x the PSD | -94.88 (moved +9.98 dB; 10 +- 0.5) |
+| LTV, the same sources | -104.07 |
+| noise transient | -104.24 (error -0.17 dB, limit 1) |
+| noise transient, 10x the PSD | -94.24 (moved +10.01 dB; 10 +- 0.5) |
 
-CPU: the LTV result at tt took 125 s (the pilot, reference and kicked runs and the
-frozen-bias noise; the linearity check's 2q run not counted) against 768 s for one noise
-transient of 20000 cycles: 6.1x (goal 20x). The mirror node's kicks take
+CPU: the LTV result at tt took 81 s (the pilot, reference and kicked runs and the
+frozen-bias noise; the linearity check's 2q run not counted) against 435 s for one noise
+transient of 20000 cycles: 5.4x (goal 20x). The mirror node's kicks take
 36 cycles each (it settles in 30) against the 8 the other nodes need: 60 % of
 every kicked run's cycles.
