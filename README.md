@@ -185,8 +185,9 @@ Figures from `make pn` at this commit (reports/phase_noise.md), extracted core, 
 core_fom (<= -182) is met at every corner; core_fom_stretch (<= -188) is in the unmet list.
 The mirror's flicker noise reaches the phase through frequency pushing by the tail current:
 the tail filter of the next core revision is where the 1/f^3 region and the stretch figure
-are won. (The smaller fixed cmims of the co-design cost 0.4 dB of FoM at tt against the last
-commit's -184.7: the pair's current-dependent capacitance is a larger share of the tank.)
+are won. (The smaller fixed cmims of the co-design cost 0.4 dB of FoM at tt against the
+previous tank's -184.7, with the 1/f^3 corner up from 474 to 580 kHz: more frequency pushing
+once less fixed capacitance dilutes the pair's current-dependent capacitance.)
 Cross-check at tt: transient -104.24 against LTV -104.07 dBc/Hz for the same sources
 (-0.17 dB), 10x the PSD +10.01 dB (`make pn` on 8 cores; the earlier CI runs took 60 to 66 s
 of LTV CPU against 617 to 665 s for one transient: 9.3x to 11x; the goal was 20x: the mirror
