@@ -268,7 +268,7 @@ def corner_point(root: Path, core: Path, sw: Path, corner: str, Q: float, L: flo
            "edge": edge.edge, "edge_lo": edge.lo, "edge_hi": edge.hi, "edge_cases": edge.cases,
            "model_edge": model_edge(f0, L, gs), "phasor_edge": k_max / Q,
            "model_edge_large": model_edge(f0, L, sp["gs_edge_mS"] * 1e-3),
-           "margin": edge.edge / SPREAD, "switch": sp}
+           "margin": edge.lo / SPREAD, "switch": sp}
     if ring:
         out["ring"] = ring_case(root, core, sw, corner, Q, r, beta, cal=cal, workers=workers)
     return out
