@@ -125,7 +125,7 @@ def cell_names(setup: Setup) -> list[str]:
 
 def run(run_dir: Path, core: Path, switch: Path, corner: str, setup: Setup) -> CoresResult:
     """Simulate one case at one corner in run_dir. `switch` is the coupling_switch netlist with
-    its well junctions already inside (orrery.switch.with_wells)."""
+    its well junctions already inside (orrery.coupling.with_wells)."""
     c = kit.corner(corner)
     deck = ngspice.prepare(Path(run_dir), BENCH, c, Path(core), support=())
     run_dir = deck.parent
@@ -234,15 +234,21 @@ CAL_POINTS = (0.6, 0.9, 1.2, 1.5, 1.8)  # V: about -4 to +6 % of f around vtune 
 EXPAND = 2  # times lock_edge may widen a bracket that does not hold the edge (x1.5 each)
 
 
+def replica_runs(run_root: Path, core: Path, switch: Path, corner: str, replica: int, points,
+                 tag: str = "cal", workers: int = 2) -> list[CoresResult]:
+    """The core alone with `replica` in-phase switch cells at each tuning voltage of `points`."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futs = [pool.submit(run, Path(run_root) / f"{tag}_{corner}_{k}", core, switch, corner,
+                            Setup((vt,), replica=replica, tstop=20e-9, window=5e-9))
+                for k, vt in enumerate(points)]
+        return [f.result() for f in futs]
+
+
 def calibrate(run_root: Path, core: Path, switch: Path, corner: str, replica: int,
               points=CAL_POINTS, workers: int = 2) -> Calibration:
     """f0 of the replica-loaded core at `points` tuning voltages (monotonic, or an error)."""
-    from concurrent.futures import ThreadPoolExecutor
-    setups = [Setup((vt,), replica=replica, tstop=20e-9, window=5e-9) for vt in points]
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futs = [pool.submit(run, Path(run_root) / f"cal_{corner}_{k}", core, switch, corner, s)
-                for k, s in enumerate(setups)]
-        res = [fu.result() for fu in futs]
+    res = replica_runs(run_root, core, switch, corner, replica, points, workers=workers)
     f0 = np.array([r.f_osc[0] for r in res])
     d = np.diff(f0)
     if not (np.all(d > 0) or np.all(d < 0)):

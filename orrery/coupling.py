@@ -150,11 +150,7 @@ def switch_netlist(out_dir: Path, w_um: float | None = None) -> Path:
 def with_wells(text: str, where: str) -> str:
     """The cell's netlist with its n-well junction stand-ins (switch.well_include) written inside
     its subckt: one self-contained file for the benches' run folders."""
-    lines = text.splitlines()
-    ends = [i for i, ln in enumerate(lines) if ln.strip().lower().startswith(".ends")]
-    if len(ends) != 1:
-        raise CouplingError(f"{where}: expected one .subckt ... .ends, found {len(ends)} .ends lines")
-    return "\n".join(lines[:ends[0]] + switch.well_include(text, where).splitlines() + lines[ends[0]:]) + "\n"
+    return netlist.insert_in_subckt(text, switch.well_include(text, where).splitlines(), where)
 
 
 # ------------------------------------------------------------------ measurements
@@ -174,14 +170,6 @@ def room(f_top: float, L: float, c_ext: float, f_hi: float = F_HI) -> float:
     return c_se(f_hi, L) - (c_se(f_top, L) + c_ext)
 
 
-def loaded_band(run_root: Path, core: Path, sw: Path, corner: str, points=(0.0, kit.VDD, kit.VBULK),
-                workers: int = 2) -> list[cc.CoresResult]:
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futs = [pool.submit(cc.run, Path(run_root) / f"loaded_{corner}_{k}", core, sw, corner,
-                            cc.Setup((vt,), replica=RING_CELLS, tstop=20e-9)) for k, vt in enumerate(points)]
-        return [f.result() for f in futs]
-
-
 def evaluate_tank(t: Tank, root: Path, sw: Path, corners=tuple(kit.CORNERS), c_ext=None,
                   workers: int = 2) -> dict:
     """Bare and ring-loaded core of one tank candidate at every corner, its tank at tt, room."""
@@ -191,7 +179,7 @@ def evaluate_tank(t: Tank, root: Path, sw: Path, corners=tuple(kit.CORNERS), c_e
     L = t.coil().inductance()
     out = {"tank": asdict(t), "L_se_H": L, "corners": {}}
     for c in corners:
-        lb = loaded_band(root, core, sw, c, workers=workers)
+        lb = cc.replica_runs(root, core, sw, c, RING_CELLS, (0.0, kit.VDD, kit.VBULK), "loaded", workers)
         band = [r.f_osc[0] for r in lb]
         ce = (c_ext or {}).get(c, C_EXT_DEFAULT)
         out["corners"][c] = {
@@ -383,9 +371,10 @@ def run(root: Path = kit.BUILD / "coupling", flow_dir: Path = kit.BUILD / "main"
         f_pts = {c: pool.submit(corner_point, root, core, sw, c, Q, L, sps[c], cal=cals[c]) for c in kit.CORNERS}
         f_w = {}
         for wx in W_SWEEP:
-            f_w[wx] = pool.submit(_w_point, root / f"w{wx:g}", core, cell, switch_netlist(root / "net", w_um=wx),
+            f_w[wx] = pool.submit(edge_point, root / f"w{wx:g}", core, cell, switch_netlist(root / "net", w_um=wx),
                                   wx, Q, L)
-        f_b = pool.submit(_tank_edge, root / "tank_B_edge", TANKS["B"], tanks["B"], sw, cell, w)
+        f_b = pool.submit(edge_point, root / "tank_B_edge", tank_netlist(TANKS["B"], root / "tank_B_edge" / "net"),
+                          cell, sw, w, tanks["B"]["tt_tank"]["Q"], TANKS["B"].coil().inductance())
         pts = {c: f.result() for c, f in f_pts.items()}
         p = pts["tt"]
         f_past = {f"{k:g}": pool.submit(ring_case, root, core, sw, "tt", Q, p["r"], p["beta"],
@@ -400,16 +389,10 @@ def run(root: Path = kit.BUILD / "coupling", flow_dir: Path = kit.BUILD / "main"
     return json.loads((root / "coupling.json").read_text())  # the same numbers the report reads later
 
 
-def _w_point(root: Path, core: Path, cell: Path, sw_w: Path, w_um: float, Q: float, L: float) -> dict:
-    sp = switch_point(root / "switch", cell, "tt", w_um)
-    return corner_point(root, core, sw_w, "tt", Q, L, sp, ring=False)
-
-
-def _tank_edge(root: Path, t: Tank, ev: dict, sw: Path, cell: Path, w_um: float) -> dict:
-    """Another tank's dual-core lock edge at tt with the same switch."""
-    core = tank_netlist(t, Path(root) / "net")
+def edge_point(root: Path, core: Path, cell: Path, sw: Path, w_um: float, Q: float, L: float) -> dict:
+    """The dual core's lock edge at tt against the model, for one core and one switch size."""
     sp = switch_point(Path(root) / "switch", cell, "tt", w_um)
-    return corner_point(root, core, sw, "tt", ev["tt_tank"]["Q"], t.coil().inductance(), sp, ring=False)
+    return corner_point(root, core, sw, "tt", Q, L, sp, ring=False)
 
 
 def extraction_c(flow_dir: Path, L: float) -> dict:

@@ -88,17 +88,16 @@ def _read_subckt(path: Path, name: str, ports: tuple[str, ...]) -> _Subckt:
             lines[-1] += " " + ln[1:]
         else:
             lines.append(ln)
-    heads = [i for i, ln in enumerate(lines) if ln.strip().lower().startswith(".subckt")]
-    ends = [i for i, ln in enumerate(lines) if ln.strip().lower().startswith(".ends")]
-    if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
-        raise LoadedCoreError(f"{path}: expected one .subckt ... .ends, found {len(heads)} .subckt "
-                              f"and {len(ends)} .ends lines")
-    words = lines[heads[0]].split()
+    try:
+        head, end = netlist.subckt_span(lines, str(path))
+    except ValueError as e:
+        raise LoadedCoreError(str(e)) from None
+    words = lines[head].split()
     got = [w for w in words[2:] if "=" not in w]
     if words[1].lower() != name or [p.lower() for p in got] != list(ports):
-        raise LoadedCoreError(f"{path}:{heads[0] + 1}: `{lines[heads[0]].strip()}`; expected "
+        raise LoadedCoreError(f"{path}:{head + 1}: `{lines[head].strip()}`; expected "
                               f"`.subckt {name} {' '.join(ports)}`")
-    return _Subckt(name, got, lines[heads[0] + 1:ends[0]], path)
+    return _Subckt(name, got, lines[head + 1:end], path)
 
 
 def _element(line: str) -> tuple[str, list[str], list[str]] | None:
@@ -225,61 +224,7 @@ def netlists(out_dir: Path, links: int = LINKS, well_lines=None, far: str = "cop
 
 # --- the switch cells alone: their in-phase shunt, their channel current, their Nyquist noise ---
 F_SHUNT = (10e9, 30e9, 81)   # Hz: lin sweep of the in-phase admittance around f0
-SHUNT_DECK = """\
-* orrery: the coupling switch cells alone at the tank nodes (written by orrery/loaded_core.py;
-* run by hand: ngspice -b shunt.spice). dut.spice: lc_core holding only the switch cells
-* (build() of a core with no devices); IINJ sits across link 1's p-side channel.
-*  1. in-phase shunt: outp/outn in antiphase at the coils' DC level, far ends copies of them:
-*     Y = -i(Vp) / 1 V (what one core's tank sees in the quad locked in phase)
-*  2. a current across the channel (s1_sp_i -> s1_sp_j, where the hv pmos' channel noise
-*     flows): the currents it drives into the near end (Vp) and out of the far end (VS1FP)
-*  3. far ends and outn at AC ground (the copies' gain 0: their DC is blocked by the cmims),
-*     outp driven alone: Re Y is the switch cells' Nyquist noise at outp, 4kT Re Y, which
-*     the frozen-bias .noise must read (orrery/device_noise.py)
-.include corner.spice
-.include dut.spice
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Vtune vtune 0 {{vdd}}
-Viref iref 0 0
-Vp outp 0 dc {{vdd}} ac 1
-Vn outn 0 dc {{vdd}} ac -1
-Xdut vdd vss vtune iref outp outn lc_core
-.control
-set num_threads = 1
-set wr_singlescale
-set wr_vecnames
-source kit_fixups.ngs
-op
-let ivbulk = -i(v.xdut.vsw_vbulk)
-let ivdd = -i(vdd)
-echo RESULT ivbulk=$&ivbulk ivdd=$&ivdd
-ac lin {n} {f1:g} {f2:g}
-let g = real(-i(vp))
-let b = imag(-i(vp))
-wrdata shunt_y.txt g b
-destroy all
-alter @vp[acmag] = 0
-alter @vn[acmag] = 0
-alter @i.xdut.iinj[acmag] = 1
-ac dec {per} {lo:g} {hi:g}
-let near_re = real(i(vp))
-let near_im = imag(i(vp))
-let far_re = real(i(v.xdut.vs1fp))
-let far_im = imag(i(v.xdut.vs1fp))
-wrdata shunt_inj.txt near_re near_im far_re far_im
-destroy all
-alter @i.xdut.iinj[acmag] = 0
-alter @vp[acmag] = 1
-{ground}
-ac dec {per} {lo:g} {hi:g}
-let g = real(-i(vp))
-wrdata shunt_nyq.txt g
-echo RESULT done=1
-quit
-.endc
-.end
-"""
+SHUNT_BENCH = "pn/switch_shunt.spice"
 
 
 @dataclass
@@ -310,11 +255,12 @@ def _wrdata(path: Path) -> dict:
 
 
 def shunt(run_dir: Path, switch_netlist: Path, corner: str, links: int = LINKS, well_lines=None) -> Shunt:
-    """The switch cells alone (SHUNT_DECK): in-phase shunt, channel current split, Nyquist Re Y."""
+    """The switch cells alone (benches/pn/switch_shunt.spice): in-phase shunt, channel current
+    split, Nyquist Re Y."""
     from .device_noise import F_DEC
     run_dir = Path(run_dir)
     c = kit.corner(corner)
-    ngspice.prepare(run_dir, "lc_core_tb.cir", c, None, support=())
+    deck = ngspice.prepare(run_dir, SHUNT_BENCH, c, None, support=())
     no_core = write_atomic(run_dir / "no_core.spice", f".subckt lc_core {' '.join(CORE_PORTS)}\n.ends\n")
     only = build(no_core, switch_netlist, run_dir / "switch_only.spice", links, well_lines)
     dut = ngspice.include_in_subckt(only.read_text(), "shunt_inject.spice", str(only))
@@ -323,8 +269,9 @@ def shunt(run_dir: Path, switch_netlist: Path, corner: str, links: int = LINKS, 
     ground = "\n".join(f"alter @e.xdut.es{k}{s}[gain] = 0" for k in range(1, links + 1) for s in "pn")
     lo, hi, per = F_DEC
     f1, f2, n = F_SHUNT
-    deck = write_atomic(run_dir / "shunt.spice", SHUNT_DECK.format(n=n, f1=f1, f2=f2, per=per, lo=lo, hi=hi,
-                                                                    ground=ground + "\nalter @vn[acmag] = 0"))
+    write_atomic(run_dir / "shunt_params.ngs", f"*ng_script\nset n_lin = {n}\nset f_lo = {f1:g}\n"
+                 f"set f_hi = {f2:g}\nset n_dec = {per}\nset f_dec_lo = {lo:g}\nset f_dec_hi = {hi:g}\n")
+    write_atomic(run_dir / "shunt_ground.ngs", f"*ng_script\n{ground}\nalter @vn[acmag] = 0\n")
     rows = ngspice.execute(deck, expect=2, what=f"switch shunt at {corner}")
     y, inj, nyq = (_wrdata(run_dir / f"shunt_{x}.txt") for x in ("y", "inj", "nyq"))
     return Shunt(links, y["frequency"], y["g"] + 1j * y["b"], inj["frequency"],

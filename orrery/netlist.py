@@ -44,6 +44,24 @@ def spice_value(text: str) -> float:
     return float(m.group(1)) * SCALE.get(m.group(2) or "", 1.0)
 
 
+def subckt_span(lines: list[str], where: str) -> tuple[int, int]:
+    """(index of the .subckt line, index of the .ends line) of the one subcircuit in lines."""
+    heads = [i for i, ln in enumerate(lines) if ln.strip().lower().startswith(".subckt")]
+    ends = [i for i, ln in enumerate(lines) if ln.strip().lower().startswith(".ends")]
+    if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
+        raise ValueError(f"{where}: expected one .subckt ... .ends, found {len(heads)} .subckt "
+                         f"and {len(ends)} .ends lines")
+    return heads[0], ends[0]
+
+
+def insert_in_subckt(text: str, new: list[str], where: str) -> str:
+    """text with the lines `new` as the last lines of its one subcircuit: how a bench adds
+    elements on a design's internal nodes (sources, kicks, parasitic stand-ins)."""
+    lines = text.splitlines()
+    _, end = subckt_span(lines, where)
+    return "\n".join(lines[:end] + list(new) + lines[end:]) + "\n"
+
+
 def subckt_devices(netlist_file: Path) -> dict[str, dict[str, str]]:
     """Device lines of a flat .subckt netlist: {instance: {'model':..., 'nets': [...], params}}."""
     devices: dict[str, dict] = {}

@@ -13,7 +13,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import kit, wave
+from . import kit, netlist, wave
 
 BENCHES = kit.REPO / "benches"
 BENCH_SUPPORT = ("lc_core_tb.cir", "osc_measure.ngs")
@@ -53,12 +53,7 @@ def include_in_subckt(dut_text: str, include: str, where: str = "dut.spice") -> 
     How a bench adds elements on the design's internal nodes (the tail node is no port):
     impulse and noise sources, or the sources that hold nodes at frozen bias.
     """
-    lines = dut_text.splitlines()
-    ends = [i for i, ln in enumerate(lines) if ln.strip().lower().startswith(".ends")]
-    if len(ends) != 1:
-        raise BenchError(f"{where}: expected one .subckt ... .ends, found {len(ends)} .ends lines")
-    lines.insert(ends[0], f".include {include}")
-    return "\n".join(lines) + "\n"
+    return netlist.insert_in_subckt(dut_text, [f".include {include}"], where)
 
 
 def prepare(run_dir: Path, bench: str, corner: kit.Corner | None, dut: Path | None = None,

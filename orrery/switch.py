@@ -145,13 +145,10 @@ class Device:
 def _subckt(text: str, where: str) -> tuple[str, list[str], list[Device], list[str]]:
     """(name, ports, devices, lines) of the one .subckt in text."""
     lines = text.splitlines()
-    heads = [i for i, ln in enumerate(lines) if ln.strip().lower().startswith(".subckt")]
-    ends = [i for i, ln in enumerate(lines) if ln.strip().lower().startswith(".ends")]
-    if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
-        raise ValueError(f"{where}: expected one .subckt ... .ends, found {len(heads)} and {len(ends)}")
-    head = lines[heads[0]].split()
+    first, end = netlist.subckt_span(lines, where)
+    head = lines[first].split()
     devices = []
-    for i in range(heads[0] + 1, ends[0]):
+    for i in range(first + 1, end):
         words = lines[i].split()
         if not words or words[0][0] in "*.+":
             continue
