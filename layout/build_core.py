@@ -1,7 +1,10 @@
 """LC-VCO core layout generator (IHP SG13G2), run inside KLayout.
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout TMPDIR=<run dir> \
-    klayout -zz -r layout/build_core.py -rd cdl=<lc_core.cdl> -rd gds=<out.gds> [-rd fault=<name>]
+    klayout -zz -r layout/build_core.py -rd repo=<repository> -rd cdl=<lc_core.cdl> -rd gds=<out.gds>
+
+repo is the orrery repository whose orrery.netlist reads the CDL (given, not found from this
+file's place, so that a copy of this script elsewhere runs the same way).
 
 Every device size comes from the CDL (orrery.netlist.subckt_devices); devices are the kit's
 SG13_dev PCells (nmos, cmim, SVaricap, inductor2).  Everything else (gate straps, source/drain
@@ -27,8 +30,6 @@ M3..TopMetal2 stacks S_p / S_n and the cap top plates (TopVia2) drop to the devi
 Antiparallel caps need one crossing: CC1's bottom plate returns on Metal5 through the right
 lane, CC2's on Metal4 through the left lane.  Varicap combs: M2 rails, then M3 to the stacks;
 pair drains: M4 from the cross-couple tracks to the stacks.  vtune / iref leave on Metal2.
-
-Planted faults (fault=...): spacing, open, short, pair_width, no_guard_ring.
 """
 from __future__ import annotations
 
@@ -77,16 +78,19 @@ SRC_GAP = 0.30         # source bus below Activ: M1.b 0.18 to drain stripes that
 SRC_H = 0.40           # source bus height (one Via1 row + 2 x 0.105)
 DRAIN_M1_W = 0.29      # drain stripes widened to carry a Via1 column (0.19 + 2 x 0.05)
 WIRE = 0.40            # default M2..M5 wire width (>= Mn.a 0.20, one via row)
+RAIL_H = 1.60          # Metal2/Metal3 rails along the varactor's gate straps (3 via rows)
+RF_WIRE = 0.86         # tank-current wires and their landings: 2 x 2 vias per crossing (Vn 0.19,
+                       # Vn.b 0.29, 0.05 enclosure), as one via is 9 ohm (typ; 20 max, process spec)
 SP = 0.40              # default same-layer spacing between our wires (>= Mn.e 0.24)
 TAP_W = 0.60           # ptap Activ width (Cont 0.16 + 2 x 0.22)
 PSD_OVER = 0.10        # pSD beyond tap Activ
-STACK = 2.60           # square landing of an M3..TopMetal2 stack (2 x 2 TopVia1, 1 TopVia2)
+STACK = 3.90           # square landing of an M3..TopMetal2 stack: 2 x 2 TopVia2 (0.9 + 1.06 +
+                       # 0.9 + 2 x 0.5 enclosure), 4 x 4 TopVia1, 7 x 7 Via3/Via4: 0.8 ohm
+                       # from the coil's TopMetal2 down to Metal3 (one TopVia2 alone is 1.1)
 LANE = 1.60            # vertical routing lane beside the varicap
 NW_E, NW_F = 0.24, 0.24  # n-well enclosure of N+ tie / n-well space to P+ substrate tie
 COIL_GAP = 5.0         # guard ring to coil (IND area) clearance
 RING_MARGIN = 0.80     # guard ring inner edge to any device / M1 inside
-
-FAULTS = ("spacing", "open", "short", "pair_width", "no_guard_ring")
 
 LY: pya.Layout  # set in main()
 
@@ -203,7 +207,7 @@ def dboxes(reg: pya.Region) -> list[pya.DBox]:
 # CDL: device sizes and roles, found from connectivity (not instance names)
 # ---------------------------------------------------------------------------------------
 def um(v: str, what: str) -> float:
-    from orrery.netlist import spice_value  # read_cdl has put the repo on sys.path
+    from orrery.netlist import spice_value  # main() has put the repo on sys.path
 
     try:
         return spice_value(v) * 1e6  # SPICE metres -> um
@@ -212,9 +216,7 @@ def um(v: str, what: str) -> float:
 
 
 def read_cdl(path: Path) -> dict:
-    repo = Path(__file__).resolve().parent.parent
-    sys.path.insert(0, str(repo))
-    from orrery.netlist import subckt_devices  # noqa: E402
+    from orrery.netlist import subckt_devices  # main() has put the repo on sys.path
 
     if not path.is_file():
         raise LayoutError(f"cdl={path}: file not found")
@@ -468,11 +470,11 @@ def strapped_nmos(name: str, w: float, l: float, ng: int, gate_y: float | None =
     return comp
 
 
-def cross_pair(p: dict, fault: str | None) -> Comp:
+def cross_pair(p: dict) -> Comp:
     """MM1 (left) and its mirror MM2 (right) sharing a source bus; cross-coupled with two
     M3 tracks right above the gate bars (short, equal length).  Ports: tail (M1 bus),
     outp_m4 / outn_m4 (M4 landing of the left / right drain net)."""
-    w = p["w"] * (1.25 if fault == "pair_width" else 1.0)  # planted: layout-only width change
+    w = p["w"]
     half = strapped_nmos("pair_half", w, p["l"], p["ng"])
     comp = Comp("cross_pair")
     gap = 1.2
@@ -483,42 +485,42 @@ def cross_pair(p: dict, fault: str | None) -> Comp:
     rg, rd, rs = right["R.g"][1], right["R.d"][1], right["R.s"][1]
     comp.rect("Metal1", B(ls.left, ls.bottom, rs.right, ls.top))  # shared source (tail) bus
 
-    # left drain riser at its inner end, left gate stub at its outer end (mirror on the right)
+    # left drain riser at its inner end, left gate stub at its outer end (mirror on the right).
+    # The tank current crosses here: every wire is RF_WIRE wide, so that each layer change is
+    # a 2 x 2 via array (a single 9 ohm via in each of Via1..Via3 put 27 ohm between the coil and
+    # the pair's drains in the RC extraction, and the core did not start).
+    w = RF_WIRE
     ya = lg.top + 0.45
-    yb = ya + WIRE + SP
-    if ld.right - WIRE < lg.left + WIRE + SP:
-        raise LayoutError(f"cross_pair: w={w} ng={p['ng']} too narrow for a drain riser and a gate stub "
-                          f"side by side (use ng >= 4)")
-    l_riser = B(ld.right - WIRE, ld.bottom, ld.right, ya + WIRE)     # outp (left drain)
-    l_stub = B(lg.left, lg.bottom, lg.left + WIRE, yb + WIRE)         # outn -> left gate
-    r_riser = B(-l_riser.right, rd.bottom, -l_riser.left, yb + WIRE)  # outn (right drain)
-    r_stub = B(-l_stub.right, rg.bottom, -l_stub.left, ya + WIRE)     # outp -> right gate
+    yb = ya + w + SP
+    if ld.right - w < lg.left + w + SP:
+        raise LayoutError(f"cross_pair: w={p['w']} ng={p['ng']} too narrow for a drain riser and a gate stub "
+                          f"side by side ({RF_WIRE} um each)")
+    l_riser = B(ld.right - w, ld.bottom, ld.right, ya + w)     # outp (left drain)
+    l_stub = B(lg.left, lg.bottom, lg.left + w, yb + w)         # outn -> left gate
+    r_riser = B(-l_riser.right, rd.bottom, -l_riser.left, yb + w)  # outn (right drain)
+    r_stub = B(-l_stub.right, rg.bottom, -l_stub.left, ya + w)     # outp -> right gate
     for box in (l_riser, l_stub, r_riser, r_stub):
         comp.rect("Metal2", box)
-    via(comp, "Metal1", "Metal2", B(l_stub.left, lg.bottom, l_stub.right, lg.top))
-    via(comp, "Metal1", "Metal2", B(r_stub.left, rg.bottom, r_stub.right, rg.top))
+    # gate landings: Metal1 pads rising from the gate bars to RF_WIRE square, for 2 x 2 Via1
+    for stub, g in ((l_stub, lg), (r_stub, rg)):
+        pad = B(stub.left, g.bottom, stub.right, g.bottom + w)
+        comp.rect("Metal1", pad)
+        via(comp, "Metal1", "Metal2", pad)
     # M4 landings of the two drain nets, on top of each riser (Via3 stacked on Via2: allowed)
-    outp_m4 = B(ld.right - WIRE, ya, ld.right, ya + WIRE)
-    outn_m4 = B(-outp_m4.right, yb, -outp_m4.left, yb + WIRE)
-    track_a = B(outp_m4.left, ya, r_stub.right, ya + WIRE)   # outp: left drain -> right gate
-    track_b = B(l_stub.left, yb, outn_m4.right, yb + WIRE)   # outn: right drain -> left gate
-    if fault == "open":  # planted: cut the outp cross-couple track between the devices
-        c = 0.0
-        comp.rect("Metal3", B(track_a.left, ya, c - 0.3, ya + WIRE))
-        comp.rect("Metal3", B(c + 0.3, ya, track_a.right, ya + WIRE))
-    else:
-        comp.rect("Metal3", track_a)
+    outp_m4 = B(ld.right - w, ya, ld.right, ya + w)
+    outn_m4 = B(-outp_m4.right, yb, -outp_m4.left, yb + w)
+    track_a = B(outp_m4.left, ya, r_stub.right, ya + w)   # outp: left drain -> right gate
+    track_b = B(l_stub.left, yb, outn_m4.right, yb + w)   # outn: right drain -> left gate
+    comp.rect("Metal3", track_a)
     comp.rect("Metal3", track_b)
-    if fault == "short":  # planted: an M3 bridge between the outp and outn tracks
-        comp.rect("Metal3", B(-0.2, ya, 0.2, yb + WIRE))
     for riser, y in ((l_riser, ya), (r_stub, ya), (r_riser, yb), (l_stub, yb)):
-        via(comp, "Metal2", "Metal3", B(riser.left, y, riser.right, y + WIRE))
+        via(comp, "Metal2", "Metal3", B(riser.left, y, riser.right, y + w))
     for m4 in (outp_m4, outn_m4):
         comp.rect("Metal4", m4)
         via(comp, "Metal3", "Metal4", m4)
     comp.ports = {"tail": ("Metal1", B(ls.left, ls.bottom, rs.right, ls.top)),
                   "outp_m4": ("Metal4", outp_m4), "outn_m4": ("Metal4", outn_m4),
-                  "top": ("Metal3", B(track_b.left, ya, track_b.right, yb + WIRE)),
+                  "top": ("Metal3", B(track_b.left, ya, track_b.right, yb + w)),
                   "actL": ("Activ", left["L.act"][1]), "actR": ("Activ", right["R.act"][1])}
     return comp
 
@@ -584,13 +586,13 @@ def guard_ring(inner: pya.DBox, width: float = TAP_W) -> Comp:
 # ---------------------------------------------------------------------------------------
 # the core
 # ---------------------------------------------------------------------------------------
-def core(cdl: dict, fault: str | None) -> Comp:
+def core(cdl: dict) -> Comp:
     top = Comp("lc_core")
 
     # --- transistors ------------------------------------------------------------------
     mirror = current_mirror(cdl["tail"], cdl["ref"])
     pm = top.add(mirror, pya.DTrans(), "M.")
-    pair = cross_pair(cdl["pair"][0], fault)
+    pair = cross_pair(cdl["pair"][0])
     # pair source bus 0.45 above the mirror's gate line
     pair_s = pair.ports["tail"][1]
     dy = pm["M.g"][1].top + 0.45 - pair_s.bottom
@@ -599,14 +601,7 @@ def core(cdl: dict, fault: str | None) -> Comp:
     td, ps = pm["M.tail_d"][1], pp["P.tail"][1]
     rw = min(td.width(), ps.width(), 4.0)
     riser = B(-rw / 2, td.bottom, rw / 2, ps.top)
-    if fault == "spacing":
-        # planted: a 0.10 um slot (M2.b is 0.21) cut halfway into the riser just above the
-        # tail's Activ, where the riser carries no via
-        y = td.top + 0.15
-        slot = B(riser.left, y - 0.05, riser.center().x, y + 0.05)
-        top.cell.shapes(li("Metal2")).insert(pya.Region(riser.to_itype(LY.dbu)) - pya.Region(slot.to_itype(LY.dbu)))
-    else:
-        top.rect("Metal2", riser)
+    top.rect("Metal2", riser)
     via(top, "Metal1", "Metal2", B(riser.left, ps.bottom, riser.right, ps.top))
 
     # --- ptap island: abuts the varicap's bottom substrate stub --------------------------
@@ -665,40 +660,44 @@ def core(cdl: dict, fault: str | None) -> Comp:
     top.wire(cdl["outp"], "Metal4", B(s_p.right - 0.1, s_p.bottom, lane_l.right, s_p.bottom + 0.6))
 
     # varicap gates: G1 (lower comb) and G2 (upper comb): Via1 row onto an M2 rail along each
-    # comb's strap strip, Via2 at the rail's outer end, then M3 to the stack (M2 stays free
-    # for vtune, which leaves the W pad sideways at any height)
+    # comb's strap strip, Metal3 over the whole rail with a Via2 row along it, then RF_WIRE
+    # Metal3 to the stack (M2 stays free for vtune, which leaves the W pad sideways at any
+    # height).  The varactor is most of the tank's capacitance: each gate sees about 150 fF,
+    # 50 ohm at 20 GHz, so every ohm in series costs about 2 % of the tank's parallel
+    # resistance (a 1 um Via2 pad and 0.4 um Metal3 put 9 ohm there and the core did not start).
     gnet = {cdl["var"]["nets"][0]: g1, cdl["var"]["nets"][2]: g2}
+    h = RF_WIRE / 2
     for net, s in ((cdl["outp"], s_p), (cdl["outn"], s_n)):
         strip = gnet[net]
-        rail = B(strip.left, strip.center().y - 0.2, strip.right, strip.center().y + 0.2)
+        yc = strip.center().y
+        rail = B(strip.left, yc - RAIL_H / 2, strip.right, yc + RAIL_H / 2)
         top.rect("Metal2", rail)
         cut_array(top, "Via1", B(strip.left + 0.1, strip.bottom + 0.01, strip.right - 0.1, strip.top - 0.01))
+        top.wire(net, "Metal3", rail)
+        via(top, "Metal2", "Metal3", rail)
         left_side = s.center().x < 0
         end = rail.left if left_side else rail.right
-        plen = min(1.0, rail.width())
-        pad = B(end, rail.bottom, end + (plen if left_side else -plen), rail.top)
-        top.wire(net, "Metal3", pad)
-        via(top, "Metal2", "Metal3", pad)
-        if strip.center().y < s.bottom:  # rail below the stack: run out sideways then up
+        if yc < s.bottom:  # rail below the stack: run out sideways then up
             x_end = s.left if left_side else s.right
-            top.wire(net, "Metal3", B(x_end, rail.bottom, end, rail.top))
-            top.wire(net, "Metal3", B(s.left, rail.bottom, s.right, s.bottom + 0.5))
+            top.wire(net, "Metal3", B(x_end, yc - h, end, yc + h))
+            top.wire(net, "Metal3", B(s.left, yc - h, s.right, s.bottom + 0.5))
         else:  # rail above the stack: to the lane, down the lane, into the stack
             lx = (vnw.left - LANE / 2) if left_side else (vnw.right + LANE / 2)
-            top.wire(net, "Metal3", B(min(end, lx - 0.2), rail.bottom, max(end, lx + 0.2), rail.top))
-            top.wire(net, "Metal3", B(lx - 0.2, s.center().y - 0.2, lx + 0.2, rail.top))
-            top.wire(net, "Metal3", B(min(lx - 0.2, s.right - 0.1), s.center().y - 0.2,
-                                      max(lx + 0.2, s.left + 0.1), s.center().y + 0.2))
+            top.wire(net, "Metal3", B(min(end, lx - h), yc - h, max(end, lx + h), yc + h))
+            top.wire(net, "Metal3", B(lx - h, s.center().y - h, lx + h, yc + h))
+            top.wire(net, "Metal3", B(min(lx - h, s.right - 0.1), s.center().y - h,
+                                      max(lx + h, s.left + 0.1), s.center().y + h))
 
     # pair outputs: M4 from the cross-couple landings up and out to the stacks
     for key, s, net in (("P.outp_m4", s_p, cdl["outp"]), ("P.outn_m4", s_n, cdl["outn"])):
         m4 = pp[key][1]
         y_run = s.bottom + 1.3
-        top.wire(net, "Metal4", B(m4.left, m4.bottom, m4.right, y_run + 0.3))
+        h = RF_WIRE / 2
+        top.wire(net, "Metal4", B(m4.left, m4.bottom, m4.right, y_run + h))
         if s.center().x < 0:
-            top.wire(net, "Metal4", B(s.right - 0.1, y_run - 0.3, m4.right, y_run + 0.3))
+            top.wire(net, "Metal4", B(s.right - 0.1, y_run - h, m4.right, y_run + h))
         else:
-            top.wire(net, "Metal4", B(m4.left, y_run - 0.3, s.left + 0.1, y_run + 0.3))
+            top.wire(net, "Metal4", B(m4.left, y_run - h, s.left + 0.1, y_run + h))
 
     # varicap W (vtune): M1 pad widened outwards, Via1, M2 out of the ring to the left
     wext = B(wpad.left - 0.6, wpad.bottom, wpad.right, wpad.top)
@@ -734,8 +733,7 @@ def core(cdl: dict, fault: str | None) -> Comp:
     ring_out = ring_in.enlarged(TAP_W, TAP_W)
     if abut_top:  # the stub's tap part merges into the ring Activ: strap it with Metal1 too
         top.rect("Metal1", B(st.left, st.bottom, st.right, vact.top + 0.01))
-    if fault != "no_guard_ring":
-        top.add(guard_ring(ring_in), pya.DTrans())
+    top.add(guard_ring(ring_in), pya.DTrans())
     # mirror sources down to the ring's bottom side; island tied to both ring sides (M1)
     vs = pm["M.vss"][1]
     top.rect("Metal1", B(vs.left, ring_in.bottom - 0.01, vs.right, vs.top))
@@ -772,8 +770,7 @@ def core(cdl: dict, fault: str | None) -> Comp:
     top.text("TopMetal2", cdl["vdd"], vdd_bar.center())
     top.text("TopMetal2", cdl["outp"], pya.DPoint((x_l + ring_out.left) / 2, outp_blk.center().y))
     top.text("TopMetal2", cdl["outn"], pya.DPoint((x_r + ring_out.right) / 2, outn_blk.center().y))
-    top.text("Metal1", cdl["vss"], pya.DPoint(ring_out.left + TAP_W / 2, ring_in.center().y)
-             if fault != "no_guard_ring" else island.center())
+    top.text("Metal1", cdl["vss"], pya.DPoint(ring_out.left + TAP_W / 2, ring_in.center().y))
     top.text("Metal2", cdl["vtune"], pya.DPoint(x_pin + 0.2, wv.center().y))
     top.text("Metal2", cdl["iref"], pya.DPoint(x_pin + 0.2, g.center().y))
     top.ports = {"ring_out": ("Activ", ring_out)}
@@ -783,14 +780,14 @@ def core(cdl: dict, fault: str | None) -> Comp:
 def main():
     global LY
     g = globals()
-    cdl_path = g.get("cdl")
-    gds_path = g.get("gds")
-    fault = g.get("fault") or None
-    if not cdl_path or not gds_path:
-        raise LayoutError("usage: klayout -zz -r layout/build_core.py -rd cdl=<file.cdl> -rd gds=<out.gds> "
-                          "[-rd fault=<name>]")
-    if fault is not None and fault not in FAULTS:
-        raise LayoutError(f"fault={fault!r}: unknown; expected one of {', '.join(FAULTS)}")
+    repo, cdl_path, gds_path = g.get("repo"), g.get("cdl"), g.get("gds")
+    if not repo or not cdl_path or not gds_path:
+        raise LayoutError("usage: klayout -zz -r layout/build_core.py -rd repo=<repository> -rd cdl=<file.cdl> "
+                          "-rd gds=<out.gds>")
+    repo = Path(repo).resolve()
+    if not (repo / "orrery" / "netlist.py").is_file():
+        raise LayoutError(f"repo={repo}: expected the orrery repository (with orrery/netlist.py)")
+    sys.path.insert(0, str(repo))
     cdl_path, gds_path = Path(cdl_path).resolve(), Path(gds_path).resolve()
     if not gds_path.parent.is_dir():
         raise LayoutError(f"gds={gds_path}: folder {gds_path.parent} does not exist")
@@ -799,7 +796,7 @@ def main():
     info = read_cdl(cdl_path)
     LY = pya.Layout()
     LY.technology_name = "sg13g2"
-    top = core(info, fault)
+    top = core(info)
     tmp = gds_path.with_name(gds_path.name + ".tmp")
     opt = pya.SaveLayoutOptions()
     opt.format = "GDS2"
@@ -807,7 +804,7 @@ def main():
     os.replace(tmp, gds_path)  # never leave a half-written GDS under the final name
     bb = top.cell.dbbox()
     rb = top.ports["ring_out"][1]
-    print(f"wrote {gds_path} fault={fault} top=lc_core bbox={bb.width():.2f}x{bb.height():.2f} um "
+    print(f"wrote {gds_path} top=lc_core bbox={bb.width():.2f}x{bb.height():.2f} um "
           f"guard-ring outer={rb.width():.2f}x{rb.height():.2f} um")
 
 

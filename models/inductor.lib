@@ -3,12 +3,15 @@
 * and assumptions: orrery/inductor.py (kept equal by tests/test_inductor.py, which measures
 * this subcircuit in ngspice).
 *   L   : Mohan current-sheet formula (octagon c1=1.07 c2=2.29 c4=0.19) + 2 x 31 um leads
-*   Rs  : TopMetal2 11 mOhm/sq, 3 um, skin effect (Yue-Wong) at 20 GHz
-*         -> Q = wL/Rs = 14.7 at 20 GHz for the core coil (w=10u s=2.1u d=100u nr_r=1)
+*   Rs  : TopMetal2 sheet tm2_rsq (ohm/sq; a global .param that every bench's corner.spice sets
+*         from the RC corner paired with its device corner: 0.011 typical, 0.015 slow, 0.007 fast,
+*         from the kit's Magic extraction tech), 3 um, skin effect (Yue-Wong) at 20 GHz
+*         -> Q = wL/Rs = 14.7 at 20 GHz for the core coil (w=10u s=2.1u d=100u nr_r=1), typical
 *   Cox : TopMetal2->substrate 3.233 aF/um^2 + 31.175 aF/um (kit Magic rules), half per end
 *   Rsub: Gsub = 1e5 S/m^2 (assumed ~50 Ohm.cm substrate), 2*Rsub per end
 .subckt inductor LA LB SUB w=10u s=2.1u d=100u nr_r=1
-.param mu0=1.25663706e-6 rsq=0.011 tm=3e-6 ca=3.233e-6 cp=31.175e-12
+.param rsq={tm2_rsq}
+.param mu0=1.25663706e-6 tm=3e-6 ca=3.233e-6 cp=31.175e-12
 .param gsub=1e5 lead=31e-6 fd=20e9 pival=3.14159265
 .param dout={d+2*nr_r*w+2*(nr_r-1)*s}
 .param davg={0.5*(d+dout)}

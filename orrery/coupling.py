@@ -51,7 +51,7 @@ from .inductor import Inductor2
 CORE_SCH = kit.REPO / "design" / "core" / "lc_core.sch"
 SWITCH_SCH = kit.REPO / "design" / "coupling_switch" / "coupling_switch.sch"
 REPORT = kit.REPO / "reports" / "coupling.md"
-SPREAD = 0.025         # the brief's worst-case relative tank spread (ring_lock row)
+SPREAD = 0.025         # the specification's worst-case relative tank spread (ring_lock row)
 LOCK_MARGIN = 1.3      # the issue's lock-range margin at that spread
 RING_CELLS = 2         # switch cells on each core of a ring
 F_LO, F_HI = 19e9, 21e9  # Hz, the band the tuning row must cover
@@ -396,15 +396,15 @@ def edge_point(root: Path, core: Path, cell: Path, sw: Path, w_um: float, Q: flo
 
 
 def extraction_c(flow_dir: Path, L: float) -> dict:
-    """Extraction's wiring capacitance per side and corner (F): the flow's extracted band top
-    against the schematic's, as capacitance on the coil's L; C_EXT_DEFAULT without a flow run."""
+    """Extraction's wiring capacitance per side and corner (F): the flow's C-only extracted band
+    top against the schematic's, as capacitance on the coil's L; C_EXT_DEFAULT without a flow run."""
     res = Path(flow_dir) / "results.json"
     if not res.is_file():
         return {c: C_EXT_DEFAULT for c in kit.CORNERS}
     meas = json.loads(res.read_text())["meas"]
     out = {}
     for c in kit.CORNERS:
-        fs, fx = max(meas["schematic"][c]["band"]["f0"]), max(meas["extracted"][c]["band"]["f0"])
+        fs, fx = max(meas["schematic"][c]["band"]["f0"]), max(meas["extracted_c"][c]["band"]["f0"])
         out[c] = c_se(fx, L) - c_se(fs, L)
     return out
 

@@ -43,6 +43,28 @@ How each device is treated (one NoiseSource per independent current):
                             tank together, so the differences that set its noise move little).
   E and V elements          skipped: noiseless (the loaded core's in-phase far-end copies, its
                             switch control levels).
+  wire resistors            (the RC view's Rw<k>, plain R elements within one net) thermal noise,
+                            as the noise voltage the net's wiring puts on the device pins that sit
+                            on its sub-nodes (wire_sources): open-circuit, by Nyquist 4kT times the
+                            wiring's resistance matrix between those pins (the net's bare node the
+                            reference), split by Cholesky; each pin voltage drives currents into
+                            the held nodes through its device, measured by AC at every other frozen
+                            point (a 0 V source in series with each pin, driven one at a time):
+                            Y(t, f), plus v dC/dt, the charge the pin's capacitance to a held node
+                            moves as that capacitance changes along the cycle; a wiring capacitor
+                            to another net adds j w C. The frozen-bias
+                            .noise misses that term (it sees C dv/dt, not v dC/dt): on the
+                            varactor's well it is all of the tuning port's FM (measured: a 50 ohm
+                            well wire, noise transient -106.0 dBc/Hz, .noise reading -122.0), on the
+                            pair's gates it takes back part of gm's (a 20 ohm gate wire: -110.0
+                            against -108.4). A wire reaches every held node its pins' devices reach:
+                            a gate wire of XM2 (net outp) enters outn and tail, a vss wire under
+                            the tail source enters tail and iref, not the tank. The held nodes'
+                            .noise reads of the group check the pin model's quasi-static part.
+In an RC view a device sits on sub-nodes of its nets (<net>.n<k>, <net>.t<k>, <net>.xtrm<k>_<pin>):
+it is treated as a device of the net (net_of); its noise reaches the held node, which keeps the
+net's bare name, through the wire, and the held node's short-circuit current is what enters the
+oscillator there (Norton: with the held nodes released, the same currents drive them).
 White and flicker parts are separated per source: S_flicker(f) = S(f1) (f1/f)^alpha with
 alpha from 1 kHz and 10 kHz (where white noise is < 1 % of the pair's), white = the rest.
 """
@@ -50,12 +72,12 @@ from __future__ import annotations
 
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import kit, netlist, ngspice
+from . import isf, kit, ltv, netlist, ngspice
 from .isf import NODES, Pilot
 from .tank import K_B
 
@@ -70,6 +92,16 @@ DIFF = "dpn"                  # the i(outp) - i(outn) read, for the cross-spectr
 # read): more means a path the two-node reading misses
 FAR_TOL = 1e-6
 RHO_TOL = 0.02                # |C| <= (1 + RHO_TOL) sqrt(S_p S_n), or the cross-spectrum is no measurement
+WIRE = "Rw"                   # a wire group's device name: 'Rw outp' (the Rw<k> of net outp)
+PIN_HARMONICS = 8             # the pins' AC at the baseband (F_BASE) and at m f0, m = 1 .. phase_noise.HARMONICS
+PIN_STEP = 2                  # ... at every PIN_STEP-th frozen point: the ISF has 16 phases (harmonics <= 8), so
+                              # its products with the pins' Y up to harmonic 8 need Y to harmonic 16: 32 points
+F_BASE = 1e6                  # Hz: the offsets' band (10 kHz .. 100 MHz), where a pin's Y is flat
+PIN_EPS = 0.01                # each of those at f (1 -+ PIN_EPS) too: dY/dw by central difference
+PIN_TOL = 0.05                # the pin model's quasi-static PSD at a held node against the group's .noise
+PIN_FLOOR = 1e-3              # ... where the .noise read is at least this fraction of the group's largest
+# a sub-node of an RC view: <net>.n<k> (wire), <net>.t<k> (device terminal), <net>.xtrm<k>_<pin> (label)
+SUBNODE = re.compile(r"^([^.\s]+)\.(?:n\d+|t\d+|xtrm\d+_\w+)$")
 # the hv pmos' noise vectors by part (PSP 103 names); None: every vector of the device not named
 SWITCH_PARTS = {kit.PMOS_HV: (("channel", ("idid", "ididedge", "flicker")),
                               ("gate", ("igig", "igs", "igd", "rgate")),
@@ -120,10 +152,25 @@ class DeviceNoise:
     phases: np.ndarray        # rad, the frozen points
     sources: list
     cpu_s: float
+    wire_check: dict = field(default_factory=dict)  # {net: worst |pin model / .noise - 1| (wire_sources)}
 
     def mean_psd(self, f: float) -> dict:
         """{source name: PSD averaged over the cycle at f} (the noise transient's sources)."""
         return {s.name: float(s.at(f).mean()) for s in self.sources}
+
+
+def net_of(node: str) -> str:
+    """The net a node of an extracted view belongs to: 'outp.t3' -> 'outp'; a bare name is its own."""
+    m = SUBNODE.match(node)
+    return m.group(1) if m else node
+
+
+def _is_value(word: str) -> bool:
+    try:
+        netlist.spice_value(word)
+    except ValueError:
+        return False
+    return True
 
 
 def _freqs() -> np.ndarray:
@@ -145,7 +192,7 @@ def _varactor(devs: dict, dut: Path) -> tuple[str, str]:
     if len(var) != 1:
         raise NoiseError(f"{dut}: {len(var)} varactors; the bench copies exactly one")
     name, d = var[0]
-    g1, w, g2, _ = d["nets"]
+    g1, w, g2, _ = (net_of(n) for n in d["nets"])
     if {g1, g2} != {"outp", "outn"}:
         raise NoiseError(f"{dut}: {name} gates on {g1},{g2}; expected outp and outn")
     params = " ".join(f"{k}={v}" for k, v in d.items() if k not in ("model", "nets"))
@@ -155,11 +202,18 @@ def _varactor(devs: dict, dut: Path) -> tuple[str, str]:
     return text, name.upper()
 
 
-def _points_script(period: dict, phases: int, diff: bool = False) -> str:
-    """The control lines for every frozen point; diff adds the i(outp) - i(outn) read."""
+def pin_freqs(f0: float) -> list[float]:
+    """Where the pins' AC is read: the baseband and the harmonics the LTV sum takes."""
+    return [F_BASE] + [m * f0 for m in range(1, PIN_HARMONICS + 1)]
+
+
+def _points_script(period: dict, phases: int, diff: bool = False, pins: int = 0, f0: float = 0.0) -> str:
+    """The control lines for every frozen point; diff adds the i(outp) - i(outn) read, pins the
+    AC drive of each pin's series source (wire_sources) at pin_freqs(f0), appended to one file
+    per point and pin, and the held nodes' currents."""
     lo, hi, per = F_DEC
     lines = ["*ng_script", "* frozen points, written by orrery/device_noise.py",
-             "altermod xvar:dsubw tlevc=1"]
+             "altermod xvar:dsubw tlevc=1"] + (["set appendwrite"] if pins else [])
     for k in range(phases):
         for n in NODES:
             lines.append(f"alter v.xdut.vh_{n} dc = {period[n][k]:.6f}")
@@ -172,6 +226,14 @@ def _points_script(period: dict, phases: int, diff: bool = False) -> str:
             a, b = READ_AT
             lines += [f"noise v(xdut.hr_{a},xdut.hr_{b}) vnin dec {per} {lo:g} {hi:g} 1", "setplot previous",
                       f"wrdata frz_{k}_{DIFF}.txt all", "destroy all"]
+        for j in range(pins if k % PIN_STEP == 0 else 0):  # ngspice's `c` is the speed of light: yreal_, yimag_
+            lines.append(f"alter @v.xdut.vpin_p{j}[acmag] = 1")
+            for fm in pin_freqs(f0):
+                lines.append(f"ac lin 3 {fm * (1 - PIN_EPS):.9e} {fm * (1 + PIN_EPS):.9e}")
+                lines += [f"let y{x}_{n} = {x}(i(v.xdut.vs_{n}))" for n in NODES for x in ("real", "imag")]
+                lines += [f"wrdata pin_{k}_{j}.txt " + " ".join(f"y{x}_{n}" for n in NODES for x in ("real", "imag")),
+                          "destroy all"]
+            lines.append(f"alter @v.xdut.vpin_p{j}[acmag] = 0")
         for a, b in (("outp", "outn"), ("outn", "outp")):
             lines += [f"alter @vvar_{a}[acmag] = 1", f"alter @vvar_{b}[acmag] = 0",
                       f"ac dec {per} {lo:g} {hi:g}",
@@ -211,13 +273,22 @@ def _read(path: Path) -> tuple[np.ndarray, dict]:
     return data[:, 0], cols
 
 
-_VEC = re.compile(r"^onoise_[a-z]\.xdut\.([a-z0-9_]+)\.")
+# a device's vectors: onoise_<kind>.xdut.<instance>.<model part>[_<component>] (subcircuit devices)
+# or, for a plain element, onoise_<kind>.xdut.<instance>[_<component>] (R: onoise_r.xdut.rw3,
+# onoise_r.xdut.rw3_thermal, onoise_r.xdut.rw3_1overf; measured, ngspice 45)
+_VEC = re.compile(r"^onoise_[a-z]\.xdut\.([a-z0-9_]+)(?:\.|$)")
+
+
+def _totals(names: list) -> list:
+    """The names no other name extends with '_' (a device's total, not its components)."""
+    have = set(names)
+    return [n for n in names if not any(n[i] == "_" and n[:i] in have for i in range(1, len(n)))]
 
 
 def device_psd(cols: dict) -> dict:
     """{instance (upper case): PSD at the sense node} from one .noise output's vectors."""
     names = [n for n in cols if _VEC.match(n)]
-    totals = [n for n in names if not any(n != m and n.startswith(m + "_") for m in names)]
+    totals = _totals(names)
     out: dict = {}
     for n in totals:
         inst = _VEC.match(n).group(1).upper()
@@ -271,20 +342,24 @@ def part_psd(cols: dict, tank: dict, where: str) -> dict:
 class Treatment:
     """How one device's noise is read: 'held' (its own held nodes: `reads` are (source name,
     sense node, weights)), 'tank' (read at READ_AT: `reads` are (part, vector names or None)),
+    'wire' (a resistor read at every held node with its group: `reads` is (group,)),
     'twiss' (the varactor, 4kT Re(Y)) or 'noiseless'."""
     kind: str
     reads: tuple
     why: str
 
 
-def treatments(dut: Path) -> dict:
+def treatments(dut: Path, dc: dict | None = None) -> dict:
     """{instance (upper case): Treatment} for every element of the design; a device of a
-    kind with no treatment is an error naming it."""
+    kind with no treatment is an error naming it. dc ({net: V}, the nets' mean voltages):
+    an nmos whose drain is the lower of its two ends is read the other way round (an
+    extracted view may name either end the drain; the channel's noise is the same current,
+    but its gate noise returns to the source)."""
     out = {}
     held = set(NODES)
     for inst, d in netlist.subckt_devices(dut).items():
         inst = inst.upper()
-        model, nets = d["model"], d["nets"]
+        model, nets = d["model"], [net_of(n) for n in d["nets"]]
         if inst[0] in "EV":
             out[inst] = Treatment("noiseless", (), "ideal source (E copy or control level): noiseless")
         elif any(n not in held and n not in AC_GROUND for n in nets) and (
@@ -294,6 +369,8 @@ def treatments(dut: Path) -> dict:
                                   "(2x2, Cholesky)" + (f", parts {[p for p, _ in parts]}" if model in SWITCH_PARTS else ""))
         elif model in (kit.NMOS_LV,):
             dr, g, s, _ = nets
+            if dc and dr in dc and s in dc and dc[s] > dc[dr]:
+                dr, s = s, dr
             w = {dr: 1} | ({s: -1} if s in held else {})
             reads = [(f"{inst} channel", dr, w)]
             if g in held and g != dr:
@@ -310,14 +387,17 @@ def treatments(dut: Path) -> dict:
             out[inst] = Treatment("twiss", (), "varactor: 4kT Re(Y) of a held copy")
         elif inst.startswith("C"):
             out[inst] = Treatment("noiseless", (), "extracted wiring capacitance: noiseless")
+        elif inst[0] == "R" and len(nets) == 2 and _is_value(model) and nets[0] == nets[1]:
+            out[inst] = Treatment("wire", (nets[0],), f"wire resistor of {nets[0]}: its thermal noise as the "
+                                  "voltage it puts on the net's device pins")
         else:
             raise NoiseError(f"{dut}: {inst} ({model}): no noise treatment for this device kind")
     return out
 
 
-def _sources(dut: Path) -> list[tuple[str, str, str, dict]]:
+def _sources(treat: dict) -> list[tuple[str, str, str, dict]]:
     """(source name, instance, sense node, weights) for every device read at its held nodes."""
-    return [(name, inst, sense, w) for inst, t in treatments(dut).items() if t.kind == "held"
+    return [(name, inst, sense, w) for inst, t in treat.items() if t.kind == "held"
             for name, sense, w in t.reads]
 
 
@@ -362,19 +442,213 @@ def _tank_sources(tank: dict, pp: dict, held_psd: dict, npts: int, freqs: np.nda
     return out
 
 
+def pins(dut: Path) -> list[tuple[str, int, str]]:
+    """(instance, terminal index, sub-node) of every device terminal on a sub-node of a net with
+    wire resistors: where a wire's noise voltage reaches a device (a terminal on the bare node
+    has no wire between it and the held or port node)."""
+    treat = treatments(dut)
+    wired = {tr.reads[0] for tr in treat.values() if tr.kind == "wire"}
+    return [(inst, i, n) for inst, d in netlist.subckt_devices(dut).items()
+            if treat[inst.upper()].kind not in ("wire", "noiseless")
+            for i, n in enumerate(d["nets"]) if n != net_of(n) and net_of(n) in wired]
+
+
+def pin_netlist(text: str, pin_list, where: str) -> str:
+    """The design with a 0 V source in series with every pin, Vpin_p<k> from the device's terminal
+    <node>_p<k> to <node>: a wire in .noise, the AC drive of one pin in wire_sources."""
+    lines = text.splitlines()
+    head, end = netlist.subckt_span(lines, where)
+    new = []
+    for k, (inst, i, node) in enumerate(pin_list):
+        j = next(j for j in range(head + 1, end) if lines[j].split()[:1] == [inst])
+        words = lines[j].split()
+        if words[1 + i] != node:
+            raise NoiseError(f"{where}: {inst} terminal {i} is {words[1 + i]}, not {node}")
+        words[1 + i] = f"{node}_p{k}"
+        lines[j] = " ".join(words)
+        new.append(f"Vpin_p{k} {node}_p{k} {node} dc 0 ac 0")
+    return "\n".join(lines[:end] + new + lines[end:]) + "\n"
+
+
+def wire_resistance(dut: Path, net: str, nodes: list[str]) -> np.ndarray:
+    """Open-circuit resistance matrix (ohm) of a net's wiring between `nodes`, its bare node the
+    reference: R_jk = v_j per unit current into node k (the pins draw no current: a device's
+    impedance at 20 GHz is far above the wires' ohms; the held nodes' .noise reads check it)."""
+    res = [(d["nets"][0], d["nets"][1], netlist.spice_value(d["model"])) for inst, d in netlist.subckt_devices(dut).items()
+           if inst[0] in "Rr" and len(d["nets"]) == 2 and _is_value(d["model"]) and net_of(d["nets"][0]) == net
+           and net_of(d["nets"][1]) == net]
+    names = sorted({x for a, b, _ in res for x in (a, b)} - {net})
+    idx = {n: i for i, n in enumerate(names)}
+    missing = [n for n in nodes if n not in idx]
+    if net not in {x for a, b, _ in res for x in (a, b)} or missing:
+        raise NoiseError(f"{dut}: no wire of {net} joins {missing or [net]} to the rest of the net")
+    G = np.zeros((len(names), len(names)))
+    for a, b, r in res:
+        if r <= 0:
+            raise NoiseError(f"{dut}: a wire resistor of {net} between {a} and {b} is {r} ohm")
+        for x, y in ((a, b), (b, a)):
+            if x != net:
+                G[idx[x], idx[x]] += 1 / r
+                if y != net:
+                    G[idx[x], idx[y]] -= 1 / r
+    try:
+        Rm = np.linalg.inv(G)
+    except np.linalg.LinAlgError:
+        raise NoiseError(f"{dut}: part of {net}'s wiring reaches no wire to {net}") from None
+    k = [idx[n] for n in nodes]
+    return Rm[np.ix_(k, k)]
+
+
+def _read_pin(path: Path) -> np.ndarray:
+    """A pin's appended AC blocks (pin_freqs x 3 points) -> rows (frequency, yreal_<n>, yimag_<n> ...)."""
+    rows = []
+    for line in path.read_text().splitlines():
+        w = line.split()
+        try:
+            rows.append([float(x) for x in w])
+        except ValueError:
+            continue   # a block's header
+    return np.array(rows)
+
+
+def _ldl(M: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """M = L diag(D) L^T, L unit lower triangular; a pivot under 1e-12 of the largest diagonal (two
+    nodes a few micro-ohms apart carry one voltage) is a voltage of zero, its column zero."""
+    m = len(M)
+    L, D = np.eye(m), np.zeros(m)
+    tiny = 1e-12 * float(np.max(np.diag(M)))
+    for j in range(m):
+        D[j] = M[j, j] - np.sum(L[j, :j] ** 2 * D[:j])
+        if D[j] <= tiny:
+            D[j] = 0.0
+            continue
+        L[j + 1:, j] = (M[j + 1:, j] - L[j + 1:, :j] @ (L[j, :j] * D[:j])) / D[j]
+    return L, D
+
+
+def conversion(dY: np.ndarray, f0: float) -> np.ndarray:
+    """d/dt C(t, f) with C = -j dY/dw, dY/dw (..., points) over one cycle: the current a pin voltage
+    v moves as v dC/dt (spectral derivative along the cycle, w0 d/dx)."""
+    n = dY.shape[-1]
+    harm = np.fft.fftfreq(n, 1 / n)
+    if n % 2 == 0:
+        harm[n // 2] = 0
+    return np.fft.ifft(1j * harm * np.fft.fft(-1j * dY, axis=-1), axis=-1) * 2 * math.pi * f0
+
+
+def _harmonic_weight(f0: float, at_m: np.ndarray):
+    """A weight measured at pin_freqs(f0) (at_m: (len, points)): at a baseband offset the first,
+    at m f0 the m-th; the LTV sum asks for nothing else."""
+    def at(f):
+        m = int(round(f / f0))
+        if m == 0 and f < 0.5 * f0:
+            return at_m[0]
+        if 1 <= m <= PIN_HARMONICS and abs(f - m * f0) <= 1e-6 * f0:
+            return at_m[m]
+        raise NoiseError(f"a wire source's weight at {f:.6g} Hz: measured at the baseband and at m f0 only")
+    return at
+
+
+def wire_sources(dut: Path, pin_list, Y: dict, dY: dict, psd: dict, npts: int, f0: float,
+                 temp_c: float, run_dir: Path) -> tuple[list, dict]:
+    """Each net's wiring noise as independent voltages on its pins, and what they inject.
+
+    Y[(pin, node)], dY[(pin, node)]: (pin_freqs, points) complex, the current into held `node` per
+    volt at the pin, and its derivative in w. Per net: M = 4kT R (wire_resistance: the pins'
+    open-circuit noise, Nyquist) = L D L^T; the k-th independent voltage (PSD D_k, V^2/Hz) puts L_jk
+    on pin node j and injects into held node n sum_j L_jk (Y_nj(t, f) + d/dt C_nj(t, f)), with
+    C_nj = -j dY_nj/dw: the first term of the quasi-static expansion of a time-varying network
+    (for a capacitance C(t) to the node, d/dt (C v) = C dv/dt + v dC/dt; the frozen-bias AC sees
+    only the first; -j dY/dw extends C to a device with internal resistance, whose charge lags).
+    The LTV sum takes these complex weights at each m f0 and at the baseband. The quasi-static part,
+    sum_k D_k |sum_j L_jk Y_nj|^2, must match the group's .noise read at every held node (PIN_TOL)
+    where that read is at least PIN_FLOOR of its largest: the wires as the pins see them are the
+    wires ngspice sees.
+    """
+    kT4 = 4 * K_B * (temp_c + 273.15)
+    pf = pin_freqs(f0)
+    omega = 2 * math.pi * np.array(pf)[:, None]
+    by_net: dict = {}
+    for k, (inst, i, node) in enumerate(pin_list):
+        by_net.setdefault(net_of(node), {}).setdefault(node, []).append(k)
+    treat = treatments(dut)
+    groups: dict = {}
+    for inst, tr in treat.items():
+        if tr.kind == "wire":
+            groups.setdefault(tr.reads[0], []).append(inst)
+    # the wiring capacitors from a net's sub-node to another net: a current j w C v that leaves the
+    # net (its held node supplies it) and enters the other (its held node takes it; none at AC ground)
+    caps: dict = {}   # sub-node -> {held node: C (F) into it per volt at the sub-node}
+    for inst, d in netlist.subckt_devices(dut).items():
+        if treat[inst.upper()].kind == "noiseless" and inst[0] in "Cc" and len(d["nets"]) == 2 and _is_value(d["model"]):
+            for x, y in (d["nets"], d["nets"][::-1]):
+                if x != net_of(x) and net_of(x) != net_of(y):
+                    cx = caps.setdefault(x, {})
+                    for n, s in ((net_of(x), -1), (net_of(y), 1)):
+                        if n in NODES:
+                            cx[n] = cx.get(n, 0.0) + s * netlist.spice_value(d["model"])
+    out, worst = [], {}
+    for net, insts in groups.items():
+        read = {n: sum(np.array([psd[p, n][r] for p in range(npts)]) for r in insts) for n in NODES}
+        top = max(float(v.max()) for v in read.values())
+        nodes = sorted(set(by_net.get(net, {})) | {x for x in caps if net_of(x) == net})
+        if not nodes:   # wiring with no device pin and no capacitor to another net
+            if top > 0:
+                raise NoiseError(f"{run_dir}: the wiring of {net} reaches no device and no other net, yet "
+                                 f".noise reads it at the held nodes ({top:.3g} A^2/Hz)")
+            continue
+        M = kT4 * wire_resistance(dut, net, nodes)
+        order = np.argsort(-np.diag(M), kind="stable")
+        nodes = [nodes[j] for j in order]
+        M = M[np.ix_(order, order)]
+        L, D = _ldl(M)
+        pins_of = by_net.get(net, {})
+        Yn = {n: np.array([sum((Y[k, n] for k in pins_of.get(j, ())), 1j * omega * caps.get(j, {}).get(n, 0.0)
+                               + np.zeros((len(pf), npts))) for j in nodes]) for n in NODES}  # (nodes, f, points)
+        # the capacitors' C does not change along the cycle: no term of theirs
+        dC = {n: conversion(np.array([sum((dY[k, n] for k in pins_of.get(j, ())), np.zeros((len(pf), npts), complex))
+                                      for j in nodes]), f0) for n in NODES}
+        qs = {n: sum(D[k] * np.abs(np.tensordot(L[:, k], Yn[n], axes=1)) ** 2 for k in range(len(nodes))) for n in NODES}
+        lf = np.log(_freqs())
+        for n in NODES:
+            rn = np.array([[math.exp(np.interp(math.log(f), lf, np.log(np.maximum(read[n][p], 1e-300))))
+                            for p in range(npts)] for f in pf])
+            sig = (rn > PIN_FLOOR * top) & (np.arange(npts) % PIN_STEP == 0)   # where the pins' AC was run
+            err = np.abs(qs[n] / np.where(sig, rn, 1.0) - 1)
+            worst[net] = max(worst.get(net, 0.0), float(np.max(np.where(sig, err, 0.0))))
+            if np.any(sig & (err > PIN_TOL)):
+                q = np.unravel_index(np.argmax(np.where(sig, err, 0)), err.shape)
+                raise NoiseError(f"{run_dir}: the wiring of {net} as its pins see it puts {qs[n][q]:.3g} A^2/Hz into "
+                                 f"{n}, the .noise read {rn[q]:.3g} (point {q[1]}, {pf[q[0]]:.3g} Hz): beyond "
+                                 f"{PIN_TOL:.0%}; a pin missing, or a wire that carries a device's current")
+        for k in np.nonzero(D > 0)[0]:
+            w = {n: _harmonic_weight(f0, np.tensordot(L[:, k], Yn[n] + dC[n], axes=1)) for n in NODES}
+            out.append(NoiseSource(f"{WIRE} {net} ({nodes[k]})", f"{WIRE} {net}", w, _freqs(),
+                                   np.full((npts, len(_freqs())), D[k])))
+    return out, worst
+
+
 def measure(run_dir: Path, dut: Path, corner: str, pilot: Pilot) -> DeviceNoise:
     """Every noise source's PSD at the pilot's frozen points (its `period` phases)."""
     c = kit.corner(corner)
     dut = Path(dut)
     deck = ngspice.prepare(run_dir, BENCH, c, dut, support=(), dut_include="freeze_hold.spice")
     devs = netlist.subckt_devices(dut)
-    treat = treatments(dut)
+    missing = isf.missing_nodes(dut)
+    if missing:
+        raise NoiseError(f"{dut}: no element on {', '.join(missing)}: a held node must keep its net's bare name")
+    dc = {n: float(np.mean(v)) for n, v in pilot.period.items()} | {"vss": 0.0, "0": 0.0}
+    treat = treatments(dut, dc)
     tank = {inst: t.reads for inst, t in treat.items() if t.kind == "tank"}
+    pin_list = pins(dut)
+    if pin_list:
+        (run_dir / "dut.spice").write_text(pin_netlist((run_dir / "dut.spice").read_text(), pin_list, str(dut)))
     var_text, var = _varactor(devs, dut)
     (run_dir / "freeze_hold.spice").write_text(_hold_include())
     (run_dir / "freeze_var.spice").write_text(var_text)
     npts = len(next(iter(pilot.period.values())))
-    (run_dir / "freeze_points.ngs").write_text(_points_script(pilot.period, npts, diff=bool(tank)))
+    (run_dir / "freeze_points.ngs").write_text(_points_script(pilot.period, npts, diff=bool(tank), pins=len(pin_list),
+                                                              f0=pilot.f0 if pin_list else 0.0))
     ngspice.execute(deck, expect=1, what=f"frozen-bias noise at {corner}")
     freqs = _freqs()
     psd = {}  # (point, sense node) -> {instance: PSD}
@@ -390,7 +664,7 @@ def measure(run_dir: Path, dut: Path, corner: str, pilot: Pilot) -> DeviceNoise:
             if tank and n in READ_AT + (DIFF,):
                 pp[k, n] = part_psd(cols, tank, str(path))
     sources = []
-    for name, inst, sense, w in _sources(dut):
+    for name, inst, sense, w in _sources(treat):
         try:
             S = np.array([psd[k, sense][inst] for k in range(npts)])
         except KeyError:
@@ -417,5 +691,25 @@ def measure(run_dir: Path, dut: Path, corner: str, pilot: Pilot) -> DeviceNoise:
     sources.append(NoiseSource(f"{var} varactor (outn)", var, {"outn": 1.0},
                                freqs, kT4 * np.maximum(g22 - g12 ** 2 / g11, 0)))
     sources += _tank_sources(tank, pp, psd, npts, freqs, run_dir)
+    check = {}
+    if pin_list:
+        Y, dY = {}, {}
+        fm = np.array(pin_freqs(pilot.f0))
+        for j in range(len(pin_list)):
+            blocks = []
+            for k in range(0, npts, PIN_STEP):
+                a = _read_pin(run_dir / f"pin_{k}_{j}.txt")
+                if a.shape != (3 * len(fm), 1 + 2 * len(NODES)) or not np.allclose(a[1::3, 0], fm, rtol=1e-6):
+                    raise NoiseError(f"{run_dir / f'pin_{k}_{j}.txt'}: not the AC at {len(fm)} x 3 frequencies")
+                blocks.append(a[:, 1::2] + 1j * a[:, 2::2])            # (3 len(fm), nodes)
+            B = np.array(blocks)                                         # (points / PIN_STEP, 3 len(fm), nodes)
+            for i, n in enumerate(NODES):
+                y = B[:, :, i].T.reshape(len(fm), 3, len(blocks))        # (fm, -eps/0/+eps, points / PIN_STEP)
+                y = np.array([[ltv.periodic_resample(r.real, npts) + 1j * ltv.periodic_resample(r.imag, npts)
+                               for r in ym] for ym in y])
+                Y[j, n] = y[:, 1]
+                dY[j, n] = (y[:, 2] - y[:, 0]) / (2 * math.pi * fm * 2 * PIN_EPS)[:, None]
+        wires, check = wire_sources(dut, pin_list, Y, dY, psd, npts, pilot.f0, c.temp, run_dir)
+        sources += wires
     xs = 2 * math.pi * np.arange(npts) / npts
-    return DeviceNoise(corner, xs, sources, ngspice.cpu_seconds(run_dir))
+    return DeviceNoise(corner, xs, sources, ngspice.cpu_seconds(run_dir), check)

@@ -1,5 +1,6 @@
-"""The main job: schematic -> benches at corners -> layout -> DRC -> LVS -> guard ring ->
-extraction -> post-layout benches and phase noise -> spec table and the unmet list.
+"""The main job: schematic -> layout -> DRC -> LVS -> guard ring -> metal connectivity ->
+exact device parameters -> extraction at each corner's paired RC corner (C and RC views) ->
+benches and phase noise on the schematic and both extracted views -> spec table and the unmet list.
 
     python -m orrery.flow [--out build/main]
 
@@ -19,10 +20,18 @@ from pathlib import Path
 from . import kit, layout, measure, netlist, phase_noise, report, spec
 from . import write_atomic
 from .netlist import spice_value
-from signoff import drc, extract, guard_ring, lvs
+from signoff import connectivity, device_params, drc, extract, guard_ring, lvs
 
 SCHEMATIC = kit.REPO / "design" / "core" / "lc_core.sch"
 TOP = "lc_core"
+# the views the benches measure: the schematic, the extracted RC view (wire R and C at each
+# corner's paired RC corner: the spec's `extracted`) and the C-only view of the same extraction
+VIEWS = ("schematic", "extracted", "extracted_c")
+
+
+def extracted(out: Path, corner: str, view: str = "extracted") -> Path:
+    """The flow's extracted netlist of one corner (RC view, or view='extracted_c' for C only)."""
+    return Path(out) / "extract" / corner / f"{TOP}_{'c' if view == 'extracted_c' else 'rc'}.spice"
 
 
 class FlowError(RuntimeError):
@@ -35,8 +44,12 @@ class Result:
     drc: dict = field(default_factory=dict)
     lvs: tuple = ()
     guard: tuple = ()
+    conn: tuple = ()
+    params: tuple = ()
+    rc: dict = field(default_factory=dict)  # {corner: extraction report}
     meas: dict = field(default_factory=dict)
-    pn: dict = field(default_factory=dict)  # {corner: phase_noise.CorePn} of the extracted core
+    pn: dict = field(default_factory=dict)  # {corner: phase_noise.CorePn} of the extracted (RC) core
+    pn_c: dict = field(default_factory=dict)  # the same of the C-only view
     seconds: dict = field(default_factory=dict)
     size_um: tuple = ()
 
@@ -84,23 +97,46 @@ def run(out: Path = kit.BUILD / "main", write_report: bool = True) -> Result:
         raise FlowError(f"guard ring: {why}")
     step("guard ring")
 
-    rcx = extract.extract(gds, TOP, sim_net, out / "extract")
+    cn = connectivity.check(gds, cdl, lv["lvsdb"], out / "connectivity", topcell=TOP)
+    res.conn = (cn["pass"], cn["reason"])
+    print(f"connectivity: {'PASS' if cn['pass'] else 'FAIL'} ({cn['reason']})", flush=True)
+    if not cn["pass"]:
+        raise FlowError(f"connectivity: {cn['reason']}")
+    dp = device_params.check(cdl, lv["lvsdb"], out / "device_params", topcell=TOP)
+    res.params = (dp["pass"], dp["reason"])
+    print(f"device parameters: {'PASS' if dp['pass'] else 'FAIL'} ({dp['reason']})", flush=True)
+    if not dp["pass"]:
+        raise FlowError(f"device parameters: {dp['reason']}")
+    step("connectivity and device parameters")
+
+    for c, corner in kit.CORNERS.items():   # each device corner with its paired RC corner
+        x = extract.extract(gds, TOP, sim_net, out / "extract" / c, style=corner.rc_style)
+        res.rc[c] = json.loads(x["report"].read_text())
+        print(f"extraction {c} ({corner.rc_style}): wire R from the port to each device (ohm): "
+              + "; ".join(f"{n} " + ", ".join(f"{d} {r:.2f}" for d, r in devs.items())
+                          for n, devs in res.rc[c]["r_per_net_ohm"].items() if n in ("outp", "outn", "vdd")),
+              flush=True)
     step("extraction")
 
-    res.meas = {
-        "schematic": measure.measure_core(sim_net, out / "sim" / "schematic"),
-        "extracted": measure.measure_core(rcx, out / "sim" / "extracted"),
-    }
+    duts = {v: {c: extracted(out, c, v) for c in kit.CORNERS} for v in VIEWS[1:]}
+    res.meas = {"schematic": measure.measure_core(sim_net, out / "sim" / "schematic")}
+    for v in VIEWS[1:]:   # an extracted view that does not start is reported, not an error
+        res.meas[v] = measure.measure_core(duts[v], out / "sim" / v, dead_ok=True)
     step("benches")
-    # phase noise (LTV: ISF by kicks, device noise at frozen bias) of the extracted core
-    res.pn = phase_noise.measure_corners(out / "pn", rcx)
-    for c, r in res.pn.items():
-        f = r.figures()
-        res.meas["extracted"][c].update({k: f[k] for k in phase_noise.FLOW_KEYS})
+    # phase noise (LTV: ISF by kicks, device noise at frozen bias) of both extracted views, at
+    # the corners where the view oscillates; a dead corner has no phase noise to measure
+    for v, store, root in (("extracted", res.pn, "pn"), ("extracted_c", res.pn_c, "pn_c")):
+        live = tuple(c for c in kit.CORNERS if "dead" not in res.meas[v][c])
+        store.update(phase_noise.measure_corners(out / root, duts[v], live) if live else {})
+        for c, r in store.items():
+            f = r.figures()
+            res.meas[v][c].update({k: f[k] for k in phase_noise.FLOW_KEYS})
+        for c in set(kit.CORNERS) - set(live):
+            res.meas[v][c].update({k: float("nan") for k in phase_noise.FLOW_KEYS})
     step("phase noise")
     for c in kit.CORNERS:
         f_s = res.meas["schematic"][c]["f0_ghz"]
-        f_x = res.meas["extracted"][c]["f0_ghz"]
+        f_x = res.meas["extracted_c"][c]["f0_ghz"]
         if f_x == f_s:
             raise FlowError(f"{c}: extracted f0 equals schematic f0 ({f_x} GHz) exactly: "
                             "the parasitics did not get into the extracted netlist")
@@ -110,6 +146,10 @@ def run(out: Path = kit.BUILD / "main", write_report: bool = True) -> Result:
     coil = next(d for d in netlist.subckt_devices(cdl).values() if d["model"] == kit.INDUCTOR)
     summary = {"coil": {k: spice_value(coil[k]) for k in ("w", "s", "d")} | {"nr_r": int(coil["nr_r"])},
                "drc": res.drc, "lvs": list(res.lvs), "guard_ring": list(res.guard),
+               "connectivity": list(res.conn), "device_params": list(res.params),
+               "extraction": {c: {"style": r["style"], "tm2_rsq": kit.CORNERS[c].tm2_rsq,
+                                  "r_per_net_ohm": r["r_per_net_ohm"], "resistors": r["rc_resistors"],
+                                  "subnodes": r["rc_subnodes"]} for c, r in res.rc.items()},
                "size_um": list(res.size_um), "meas": res.meas, "seconds": res.seconds}
     write_atomic(out / "results.json", json.dumps(summary, indent=1))
     if write_report:

@@ -8,7 +8,9 @@ Model (pi, one section):  LA --[L]--[Rs]-- LB, and at each end Cox/2 in series w
 to SUB.
   L    Mohan et al. (JSSC 1999) current-sheet formula for an octagonal coil, plus the
        PCell's two parallel 31 um leads as a two-wire line (GMD of a rectangle 0.2235(w+t)).
-  Rs   TopMetal2 sheet 11 mOhm/sq, 3.0 um thick (kit ITF sg13g2_typ.itf), skin effect by the
+  Rs   TopMetal2 sheet `rsq` (11 mOhm/sq typical; each corner's from its RC variant of the
+       kit's Magic extraction tech, kit.Corner.tm2_rsq), 3.0 um thick (kit ITF
+       sg13g2_typ.itf), skin effect by the
        Yue-Wong thickness correction, evaluated at F_DESIGN: the oscillator lives within
        +-15 % of 20 GHz, over which Rs moves by less than +-8 %.
   Cox  TopMetal2 to substrate, 3.233 aF/um^2 area and 31.175 aF/um fringe (kit Magic
@@ -24,7 +26,7 @@ import math
 from dataclasses import dataclass
 
 MU0 = 4e-7 * math.pi
-RSQ_TM2 = 0.011  # ohm/sq
+RSQ_TM2 = 0.011  # ohm/sq, typical (tests/test_inductor.py holds it to the kit's typical variant)
 T_TM2 = 3.0e-6  # m
 CA_TM2 = 3.233e-6  # F/m^2  (3.233 aF/um^2)
 CP_TM2 = 31.175e-12  # F/m    (31.175 aF/um)
@@ -39,6 +41,7 @@ class Inductor2:
     s: float  # m, turn spacing
     d: float  # m, inner diameter
     nr_r: int = 1
+    rsq: float = RSQ_TM2  # ohm/sq, TopMetal2 sheet of the RC corner
 
     @property
     def d_out(self) -> float:
@@ -61,10 +64,10 @@ class Inductor2:
         return coil + lead
 
     def r_dc(self) -> float:
-        return RSQ_TM2 * self.length / self.w
+        return self.rsq * self.length / self.w
 
     def r_series(self, f: float = F_DESIGN) -> float:
-        delta = math.sqrt(RSQ_TM2 * T_TM2 / (math.pi * f * MU0))
+        delta = math.sqrt(self.rsq * T_TM2 / (math.pi * f * MU0))
         return self.r_dc() * T_TM2 / (delta * (1 - math.exp(-T_TM2 / delta)))
 
     def c_ox(self) -> float:

@@ -101,6 +101,13 @@ def coil_inductance(dut: Path) -> float:
     return sum(Inductor2(v(c["w"]), v(c["s"]), v(c["d"]), int(c["nr_r"])).inductance() for c in coils)
 
 
+def missing_nodes(dut: Path) -> list[str]:
+    """NODES no element of the design touches: a kick (or a hold) there would reach nothing.
+    An extracted RC view keeps each net's bare name on one of its sub-nodes (extract.py)."""
+    on = {n for d in netlist.subckt_devices(dut).values() for n in d["nets"]}
+    return [n for n in NODES if n not in on]
+
+
 def _run(run_dir: Path, dut: Path, corner: kit.Corner, tstop: float, kicks: str) -> dict:
     deck = ngspice.prepare(run_dir, BENCH, corner, dut, SUPPORT, dut_include="kicks.spice")
     (run_dir / "kicks.spice").write_text(kicks)
@@ -177,6 +184,9 @@ def measure(run_root: Path, dut: Path, corner: str, phases: int, q: float = Q_KI
     """Gamma of every noise node at `phases` phases; with linearity, a 2q run checks dphi ~ q."""
     run_root = Path(run_root)
     c = kit.corner(corner)
+    missing = missing_nodes(dut)
+    if missing:
+        raise IsfError(f"{dut}: no element on {', '.join(missing)}: the kicks need the nets' bare names")
     p = pilot(run_root / "pilot", dut, c, points)
     xs = 2 * math.pi * np.arange(phases) / phases
     sched = schedule(p, xs)

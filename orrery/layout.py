@@ -9,7 +9,6 @@ from . import kit
 
 GENERATOR = kit.REPO / "layout" / "build_core.py"
 RENDER = kit.REPO / "layout" / "render_png.py"
-FAULTS = ("spacing", "open", "short", "pair_width", "no_guard_ring")
 _SIZE = re.compile(r"bbox=([\d.]+)x([\d.]+) um guard-ring outer=([\d.]+)x([\d.]+) um")
 
 
@@ -28,21 +27,24 @@ def _klayout(script: Path, run_dir: Path, **defs: str) -> str:
     return res.stdout
 
 
-def build(cdl: Path, gds: Path, fault: str | None = None) -> tuple[Path, tuple[float, float]]:
+def build(cdl: Path, gds: Path) -> tuple[Path, tuple[float, float]]:
     """Layout of the core from the sizes in `cdl`; returns (gds, (core width, height) in um),
     the core being what the guard ring encloses (the coils sit outside it)."""
-    if fault is not None and fault not in FAULTS:
-        raise LayoutError(f"fault={fault!r}: expected one of {FAULTS}")
-    gds = Path(gds).resolve()
+    return generate(GENERATOR, cdl, gds)
+
+
+def generate(script: Path, cdl: Path, gds: Path) -> tuple[Path, tuple[float, float]]:
+    """Run the generator `script` (build_core.py or a copy of it) on `cdl` into `gds`, as
+    build() does; the repository is passed with -rd repo= so that a copy elsewhere runs too."""
+    script, cdl, gds = Path(script).resolve(), Path(cdl).resolve(), Path(gds).resolve()
+    if not script.is_file():
+        raise LayoutError(f"script={script}: generator not found")
     gds.parent.mkdir(parents=True, exist_ok=True)
     gds.unlink(missing_ok=True)
-    defs = {"cdl": str(Path(cdl).resolve()), "gds": str(gds)}
-    if fault:
-        defs["fault"] = fault
-    out = _klayout(GENERATOR, gds.parent, **defs)
+    out = _klayout(script, gds.parent, repo=str(kit.REPO), cdl=str(cdl), gds=str(gds))
     m = _SIZE.search(out)
     if not gds.is_file() or not m:
-        raise LayoutError(f"{GENERATOR.name} wrote no GDS or no size line; see {gds.parent}")
+        raise LayoutError(f"{script.name} wrote no GDS or no size line; see {gds.parent}")
     return gds, (float(m.group(3)), float(m.group(4)))
 
 

@@ -9,6 +9,10 @@ single-sided PSD at offset df is
 for white parts (a_0 with the source's noise at df itself), and |a_0|^2 / (2 pi df)^2 with
 sigma = sqrt(flicker PSD at df) for the flicker part (the 1/f^3 region). Independent
 sources add; L(df) = S_phi(df) / 2 (SSB, dBc/Hz).
+A source whose node weights are complex (a transfer with a phase: the RC view's wire noise,
+orrery/device_noise.py wire_sources) converts the band above n f0 through a_{-n} of
+g = Gamma H (its current there is H(t, n f0) e^{j n w0 t}) and the band below through
+a_n of Gamma H* = conj(a_{-n}): 2 |a_{-n}|^2, which is 2 |a_n|^2 when g is real.
 Check: an ideal parallel RLC (Gamma = cos, sigma^2 = 4kT/R, q_max = C V0) gives
 L = kT / (R C^2 V0^2 (2 pi df)^2), the linear result (tests/test_phase_noise.py).
 """
@@ -39,12 +43,18 @@ def fourier(g: np.ndarray) -> np.ndarray:
     return np.fft.rfft(g) / len(g)
 
 
+def _mean(g: np.ndarray):
+    """a_0 of g (complex g: its mean; real g: as fourier() gives it)."""
+    return np.mean(g) if np.iscomplexobj(g) else fourier(g)[0]
+
+
 @dataclass
 class Source:
     """One independent noise current for the LTV sum.
 
     gamma: Gamma_eff / q_max (rad/C) over one cycle, the node combination it enters (or a
-        function of frequency giving it, for a source whose node weights depend on f);
+        function of frequency giving it, for a source whose node weights depend on f; complex
+        for a transfer with a phase, see the module docstring);
     white(f): its white PSD at frequency f at the same points (A^2/Hz);
     flicker(f): the same for its flicker part (zeros if none).
     """
@@ -90,12 +100,12 @@ def combine(sources: list[Source], f0: float, harmonics: int, offsets=OFFSETS) -
         gam = s.gamma if callable(s.gamma) else (lambda f, g=s.gamma: g)
         hi = 0.0  # the harmonic (n >= 1) terms: white noise at n f0, offset-independent
         for n in range(1, harmonics + 1):
-            a = fourier(gam(n * f0) * np.sqrt(s.white(n * f0)))
-            hi += 2 * abs(a[n]) ** 2
-        w_s = np.array([hi + abs(fourier(gam(df) * np.sqrt(s.white(df)))[0]) ** 2 for df in offsets])
+            g = gam(n * f0) * np.sqrt(s.white(n * f0))
+            hi += 2 * abs(np.fft.fft(g)[-n] / len(g) if np.iscomplexobj(g) else fourier(g)[n]) ** 2
+        w_s = np.array([hi + abs(_mean(gam(df) * np.sqrt(s.white(df)))) ** 2 for df in offsets])
         f_s = np.zeros(len(offsets))
         if s.flicker is not None:
-            f_s = np.array([abs(fourier(gam(df) * np.sqrt(s.flicker(df)))[0]) ** 2 for df in offsets])
+            f_s = np.array([abs(_mean(gam(df) * np.sqrt(s.flicker(df)))) ** 2 for df in offsets])
         w += w_s
         fl += f_s
         i1 = int(np.argmin(np.abs(offsets - 1e6)))

@@ -21,7 +21,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import device_noise, isf, kit, ltv, measure, noise_tran, write_atomic
+from . import device_noise, isf, kit, ltv, measure, netlist, noise_tran, write_atomic
+from .tank import K_B
 
 PHASES_CI = 16         # kick phases per node in CI; `make pn` compares them with PHASES_FULL
 PHASES_FULL = 32
@@ -82,6 +83,10 @@ TRAN_SEED = 11
 TRAN_SCALES = (1.0, 10.0)      # the 10x run shows numerical noise does not set the result
 TRAN_TOL_DB = 1.0              # LTV against the transient, same sources, at 1 MHz
 SCALE_TOL_DB = 0.5             # 10x the PSD moves L by 10 dB within this
+# the wires-only run (a view with wire resistors): their PSD x WIRE_SCALE, so that they alone
+# make about the phase noise all sources make at 1x (in the r01 RC view they are 6 % of S_phi),
+# well above the transient's numerical noise, which the 10x run bounds at that level
+WIRE_SCALE = 10.0
 
 
 def cross_failures(x: dict) -> list[str]:
@@ -90,6 +95,9 @@ def cross_failures(x: dict) -> list[str]:
     if not abs(x["error_db"]) <= TRAN_TOL_DB:
         out.append(f"LTV {x['L_ltv']:.2f} against the noise transient {x['L_tran']:.2f} dBc/Hz: "
                    f"{x['error_db']:+.2f} dB, beyond {TRAN_TOL_DB:g} dB")
+    if "wires_error_db" in x and not abs(x["wires_error_db"]) <= TRAN_TOL_DB:
+        out.append(f"wire resistors alone: LTV {x['L_ltv_wires']:.2f} against the noise transient "
+                   f"{x['L_tran_wires']:.2f} dBc/Hz: {x['wires_error_db']:+.2f} dB, beyond {TRAN_TOL_DB:g} dB")
     if not abs(x["scale_db"] - 10) <= SCALE_TOL_DB:
         out.append(f"10x the noise moved L(1 MHz) by {x['scale_db']:+.2f} dB, not 10 +- {SCALE_TOL_DB:g}: "
                    "numerical noise or non-linearity")
@@ -123,13 +131,53 @@ def transient_sources(dn: device_noise.DeviceNoise, f0: float) -> list[noise_tra
     return out
 
 
+@dataclass(frozen=True)
+class WireSource(noise_tran.Source):
+    """A wire resistor's thermal noise (4kT/R), played across the resistor itself, on the RC
+    view's sub-nodes (noise_tran.Source takes only the core's bare nets, where the frozen-bias
+    reading puts its currents: here the transient finds its own way from the wire to the tank)."""
+
+    def __post_init__(self):
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", str(self.name)):
+            raise ValueError(f"WireSource name {self.name!r}: expected lower-case letters, digits, _")
+        for node in (self.a, self.b):
+            if not re.fullmatch(r"[a-z0-9_]+(\.[a-z0-9_]+)?", str(node)):
+                raise ValueError(f"WireSource {self.name}: node {node!r} is no node of an extracted view")
+        if self.a == self.b:
+            raise ValueError(f"WireSource {self.name}: a and b are the same node {self.a!r}")
+        if not (math.isfinite(self.psd) and self.psd >= 0):
+            raise ValueError(f"WireSource {self.name}: psd {self.psd!r} A^2/Hz: expected a finite number >= 0")
+
+
+def wire_transient_sources(dut: Path, corner: str) -> list[WireSource]:
+    """Every wire resistor of the view (device_noise's 'wire' treatment) as its own 4kT/R."""
+    kT4 = 4 * K_B * (kit.corner(corner).temp + 273.15)
+    treat = device_noise.treatments(dut)
+    return [WireSource(f"w_{inst.lower()}", *(n.lower() for n in d["nets"]), kT4 / netlist.spice_value(d["model"]))
+            for inst, d in netlist.subckt_devices(dut).items() if treat[inst.upper()].kind == "wire"]
+
+
+def wire_ltv_sources(core: CorePn) -> list[ltv.Source]:
+    """The LTV sources of the wire groups (the pin model of each net's wiring), white, as the transient
+    plays 4kT/R (sinc^2 of its hold time); the wire resistors have no flicker noise."""
+    out = []
+    for s in sources(core.isf, core.noise):
+        if s.device.startswith(device_noise.WIRE + " "):
+            out.append(ltv.Source(s.name, s.device, s.gamma,
+                                  white=lambda f, s=s: s.white(f) * noise_tran.played_psd(1.0, f)))
+    return out
+
+
 def ltv_stationary(core_isf: isf.Isf, srcs: list[noise_tran.Source], points: int = FROZEN_POINTS,
-                   q_max_scale: float = 1.0) -> ltv.PhaseNoise:
-    """The LTV result for stationary white sources played as the transient plays them.
+                   q_max_scale: float = 1.0, wires: list = ()) -> ltv.PhaseNoise:
+    """The LTV result for stationary white sources played as the transient plays them; a
+    WireSource among srcs is represented by `wires` (wire_ltv_sources), its group's reading.
 
     q_max_scale is for the planted fault only (a wrong normalisation must fail the check)."""
-    out = []
+    out = list(wires)
     for s in srcs:
+        if isinstance(s, WireSource):
+            continue
         g = (ltv.periodic_resample(core_isf.per_coulomb(s.b), points)
              - ltv.periodic_resample(core_isf.per_coulomb(s.a), points)) / q_max_scale
         out.append(ltv.Source(s.name, s.name, g, white=lambda f, s=s: np.full(points, s.psd_at(f))))
@@ -138,26 +186,45 @@ def ltv_stationary(core_isf: isf.Isf, srcs: list[noise_tran.Source], points: int
 
 def cross_check(run_root: Path, dut: Path, core: CorePn, cycles: int = noise_tran.CYCLES,
                 seed: int = TRAN_SEED) -> dict:
-    """The noise transient at 1x and 10x the PSD (same seed) against the LTV for those sources."""
+    """The noise transient at 1x and 10x the PSD (same seed) against the LTV for those sources.
+
+    A view with wire resistors (an RC view): each resistor's 4kT/R is played across the resistor
+    itself (WireSource), beside the devices' sources, and one more run plays the resistors alone
+    at WIRE_SCALE: the wires are a few % of the total, below what the 1x comparison resolves, so
+    their pin model (device_noise.wire_sources) is checked on its own."""
     srcs = transient_sources(core.noise, core.isf.pilot.f0)
-    with ThreadPoolExecutor(max_workers=len(TRAN_SCALES)) as pool:
-        futs = [pool.submit(noise_tran.simulate, Path(run_root) / f"x{k:g}", dut, core.corner, srcs,
-                            cycles, seed, k) for k in TRAN_SCALES]
-        runs = [f.result() for f in futs]
-    L_ltv = ltv_stationary(core.isf, srcs).L[0]
-    return {"corner": core.corner, "sources": [s.__dict__ for s in srcs], "cycles": cycles, "seed": seed,
-            "L_tran": runs[0].L_1mhz, "L_tran_10x": runs[1].L_1mhz, "L_ltv": L_ltv,
-            "error_db": runs[0].L_1mhz - L_ltv, "scale_db": runs[1].L_1mhz - runs[0].L_1mhz,
-            "tilt": runs[0].tilt, "floor_frac": runs[0].floor_frac,
-            "cpu_ltv_s": core.cpu_s, "cpu_tran_s": runs[0].cpu_s,
-            "cpu_ratio": runs[0].cpu_s / core.cpu_s}
+    wires = wire_transient_sources(dut, core.corner)
+    runs_in = {"x1": (srcs + wires, TRAN_SCALES[0]), "x10": (srcs + wires, TRAN_SCALES[1])}
+    if wires:
+        runs_in["wires"] = (wires, WIRE_SCALE)
+    with ThreadPoolExecutor(max_workers=len(runs_in)) as pool:
+        futs = {k: pool.submit(noise_tran.simulate, Path(run_root) / (f"x{sc:g}" if k != "wires" else "wires"),
+                               dut, core.corner, ss, cycles, seed, sc) for k, (ss, sc) in runs_in.items()}
+        runs = {k: f.result() for k, f in futs.items()}
+    wl = wire_ltv_sources(core) if wires else []
+    L_ltv = ltv_stationary(core.isf, srcs, wires=wl).L[0]
+    x1, x10 = runs["x1"], runs["x10"]
+    out = {"corner": core.corner, "sources": [s.__dict__ for s in srcs], "cycles": cycles, "seed": seed,
+           "L_tran": x1.L_1mhz, "L_tran_10x": x10.L_1mhz, "L_ltv": L_ltv,
+           "error_db": x1.L_1mhz - L_ltv, "scale_db": x10.L_1mhz - x1.L_1mhz,
+           "tilt": x1.tilt, "floor_frac": x1.floor_frac,
+           "cpu_ltv_s": core.cpu_s, "cpu_tran_s": x1.cpu_s,
+           "cpu_ratio": x1.cpu_s / core.cpu_s}
+    if wires:
+        L_w = ltv_stationary(core.isf, [], wires=wl).L[0] + 10 * math.log10(WIRE_SCALE)
+        out |= {"wire_resistors": len(wires), "wire_psd_sum": sum(w.psd for w in wires), "wire_scale": WIRE_SCALE,
+                "L_tran_wires": runs["wires"].L_1mhz, "L_ltv_wires": L_w,
+                "wires_error_db": runs["wires"].L_1mhz - L_w, "wires_tilt": runs["wires"].tilt}
+    return out
 
 
-def measure_corners(run_root: Path, dut: Path, corners=tuple(kit.CORNERS), phases: int = PHASES_CI,
+def measure_corners(run_root: Path, dut, corners=tuple(kit.CORNERS), phases: int = PHASES_CI,
                     linearity=("tt",)) -> dict:
-    """{corner: CorePn}; the corners run side by side (each ISF runs its own 2-3 ngspice runs)."""
+    """{corner: CorePn} of one netlist, or of {corner: netlist} (each corner's own extraction);
+    the corners run side by side (each ISF runs its own 2-3 ngspice runs)."""
+    duts = measure.per_corner(dut, corners)
     with ThreadPoolExecutor(max_workers=max(1, min(len(corners), measure.jobs() // 2))) as pool:
-        futs = {c: pool.submit(measure_core, Path(run_root) / c, dut, c, phases, c in linearity)
+        futs = {c: pool.submit(measure_core, Path(run_root) / c, duts[c], c, phases, c in linearity)
                 for c in corners}
         return {c: f.result() for c, f in futs.items()}
 
@@ -244,16 +311,34 @@ def write_report(full: dict, d16: dict, cross: dict, hand: dict | None, dut: Pat
     isf_lines = "\n".join(f"| {n} | {np.sqrt(np.mean(v ** 2)):.3f} | {v.mean():+.3f} | {np.abs(v).max():.3f} |"
                           for n, v in g.items())
     def weights(w):
-        return ", ".join(f"{n}: {'G12/G11 (phase, f)' if callable(v) else f'{v:+g}'}" for n, v in w.items())
+        return ", ".join(f"{n}: {'Cholesky ratio (phase, f)' if callable(v) else f'{v:+g}'}" for n, v in w.items())
 
+    total = sum(tt.pn.by_source.values())
+    wire = [s for s in tt.noise.sources if s.device.startswith(device_noise.WIRE + " ")]
     srcs = "\n".join(f"| {s.name} | {weights(s.weights)} | {s.at(tt.isf.pilot.f0).mean():.3g} | "
                      f"{s.at(tt.isf.pilot.f0).min():.3g} .. {s.at(tt.isf.pilot.f0).max():.3g} | "
-                     f"{s.flicker()[0].mean():.3g} | {tt.pn.by_source[s.name] / sum(tt.pn.by_source.values()) * 100:.1f} |"
-                     for s in tt.noise.sources)
+                     f"{s.flicker()[0].mean():.3g} | {tt.pn.by_source[s.name] / total * 100:.1f} |"
+                     for s in tt.noise.sources if s not in wire)
+    for dev in dict.fromkeys(s.device for s in wire):  # a net's wiring: one row, its voltages on the pins summed
+        g = [s for s in wire if s.device == dev]
+        srcs += (f"\n| {dev}: {len(g)} independent voltages on its pins | pin admittances (phase, f) | "
+                 f"{sum(s.S[0, 0] for s in g):.3g} V^2/Hz | | 0 | {sum(tt.pn.by_source[s.name] for s in g) / total * 100:.1f} |")
     pushing = "\n".join(f"| {c} | {r.isf.gamma['iref'].mean():+.3f} | {r.isf.gamma['tail'].mean():+.3f} | "
                         f"{r.pn.corner_1f3 / 1e3:.0f} |" for c, r in full.items())
     core = ("XM1", "XM2", "XL1", "XL2", "XC1", "XC2", "XC3")
     tank_share = sum(v for k, v in tt.pn.by_device.items() if k in core)
+    wires_rows = ""
+    wires_text = ""
+    if tt.noise.wire_check:
+        wires_text = ("The wire resistors (Rw <net>: one source per independent voltage on the net's device pins, "
+                      "orrery/device_noise.py wire_sources): the pin model's quasi-static part matches the held "
+                      "nodes' .noise reads within " + ", ".join(f"{n} {v * 100:.1f} %" for n, v in tt.noise.wire_check.items())
+                      + f" (limit {device_noise.PIN_TOL * 100:g} %).\n")
+    if "wires_error_db" in cross:
+        wires_rows = (f"| LTV, the {cross['wire_resistors']} wire resistors alone (the pin model of each net's wiring), "
+                      f"PSD x {cross['wire_scale']:g} | {cross['L_ltv_wires']:.2f} |\n"
+                      f"| noise transient, each resistor's 4kT/R x {cross['wire_scale']:g} across it, nothing else | "
+                      f"{cross['L_tran_wires']:.2f} (error {cross['wires_error_db']:+.2f} dB, limit {TRAN_TOL_DB:g}) |\n")
     leeson = ""
     if hand:
         L_tank = tt.pn.at(1e6) + 10 * math.log10(tank_share)
@@ -310,7 +395,7 @@ currents into outp and outn split by Cholesky at each frequency).
 The readout is checked in CI against 4kT Re(Y) of the coil model computed from its element
 values, and the varactor's against the conductance tank_parts.spice measures on its own
 copy (tests/test_phase_noise.py).
-
+{wires_text}
 The 1/f^3 region is the tail and mirror's flicker noise, turned into phase noise through the
 mean of the tail and mirror nodes' ISFs (the tail current pushes the frequency). That mean
 moves with the corner, and the 1/f^3 corner with it:
@@ -332,7 +417,7 @@ zero crossings (orrery/noise_tran.py).
 | LTV, the same sources | {cross['L_ltv']:.2f} |
 | noise transient | {cross['L_tran']:.2f} (error {cross['error_db']:+.2f} dB, limit {TRAN_TOL_DB:g}) |
 | noise transient, 10x the PSD | {cross['L_tran_10x']:.2f} (moved {cross['scale_db']:+.2f} dB; 10 +- {SCALE_TOL_DB:g}) |
-
+{wires_rows}
 CPU: the LTV result at {tt.corner} took {cross['cpu_ltv_s']:.0f} s (the pilot, reference and kicked runs and the
 frozen-bias noise; the linearity check's 2q run not counted) against {cross['cpu_tran_s']:.0f} s for one noise
 transient of {cross['cycles']} cycles: {cross['cpu_ratio']:.1f}x (goal 20x). The mirror node's kicks take
@@ -344,13 +429,19 @@ every kicked run's cycles.
 
 def run(root: Path = kit.BUILD / "pn", flow_dir: Path = kit.BUILD / "main", phases: int = PHASES_FULL,
         corners=tuple(kit.CORNERS)) -> dict:
-    dut = Path(flow_dir) / "extract" / "lc_core_extracted.spice"
+    from .flow import extracted  # each corner's RC view, at its paired RC corner
+
     res = Path(flow_dir) / "results.json"
-    if not (dut.is_file() and res.is_file()):
-        raise PnError(f"{flow_dir}: no extracted netlist or results.json; run `make core` first")
-    full = measure_corners(Path(root) / "full", dut, corners, phases, linearity=corners)
-    # the flow measured the same netlist with CI's short form (PHASES_CI): compare, not rerun
+    duts = {c: extracted(flow_dir, c) for c in corners}
+    if not (res.is_file() and all(d.is_file() for d in duts.values())):
+        raise PnError(f"{flow_dir}: no extracted netlists or results.json; run `make core` first")
     flow = json.loads(res.read_text())["meas"]["extracted"]
+    corners = tuple(c for c in corners if not flow[c].get("dead"))  # a dead core has no phase noise
+    if "tt" not in corners:
+        raise PnError(f"{flow_dir}: the extracted core does not oscillate at tt; nothing to cross-check")
+    dut = duts["tt"]
+    full = measure_corners(Path(root) / "full", duts, corners, phases, linearity=corners)
+    # the flow measured the same netlists with CI's short form (PHASES_CI): compare, not rerun
     d16 = {c: flow[c]["pn_1mhz"] - full[c].pn.at(1e6) for c in corners}
     for c, d in d16.items():
         if abs(d) > 0.5:
@@ -379,6 +470,9 @@ def main(argv=None) -> int:
         print(f"[orrery] phase noise FAILED: {e}", file=sys.stderr)
         return 1
     for c in kit.CORNERS:
+        if c not in s:
+            print(f"{c}: the extracted (RC) core does not oscillate: no phase noise")
+            continue
         f = s[c]
         print(f"{c}: L(100k/1M/10M) {f['pn_100k']:.1f} / {f['pn_1mhz']:.1f} / {f['pn_10m']:.1f} dBc/Hz, "
               f"FoM {f['fom_1mhz']:.1f} dBc/Hz, 1/f^3 corner {f['corner_1f3_hz'] / 1e3:.0f} kHz")

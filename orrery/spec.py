@@ -14,7 +14,7 @@ KINDS = {"min", "max", "band"}
 CLASSES = {"binding", "stretch"}
 REQUIRED = ("id", "parameter", "class", "kind", "unit", "limit", "brief", "brief_limit", "frozen",
             "analysis", "corners", "conditions", "view", "bench", "measure")
-DB_PER_FACTOR_2 = 6.02  # a limit in dB may move by 6 dB, the brief's "factor of 2 at most"
+DB_PER_FACTOR_2 = 6.02  # a limit in dB may move by 6 dB, the specification's "factor of 2 at most"
 
 
 class SpecError(ValueError):
@@ -48,10 +48,42 @@ class Row:
         return self.limit != self.brief_limit
 
 
+@dataclass(frozen=True)
+class Conditions:
+    """One corner's conditions: device section, temperature, supply, paired RC corner."""
+    mos: str
+    temp: float
+    vdd: float
+    rc_style: str
+    tm2_sheet: float
+
+
+CORNER_KEYS = {"mos": str, "temp": float, "vdd": float, "rc_style": str, "tm2_sheet": float}
+
+
 @dataclass
 class Spec:
     released: bool
     rows: list[Row]
+    corners: dict[str, Conditions] = field(default_factory=dict)
+
+
+def _corners(path: Path, data: dict) -> dict[str, Conditions]:
+    raw = data.get("corner")
+    if not isinstance(raw, dict) or not raw:
+        raise SpecError(f"{path}: no [corner.<name>] tables (each corner's conditions)")
+    out = {}
+    for name, c in raw.items():
+        where = f"{path}: [corner.{name}]"
+        if name not in kit.CORNERS:
+            raise SpecError(f"{where}: the kit module has no corner {name!r} (it has {sorted(kit.CORNERS)})")
+        if set(c) != set(CORNER_KEYS):
+            raise SpecError(f"{where}: keys {sorted(c)}, expected {sorted(CORNER_KEYS)}")
+        for k, t in CORNER_KEYS.items():
+            if isinstance(c[k], bool) or not isinstance(c[k], (int, float) if t is float else str):
+                raise SpecError(f"{where}: {k} = {c[k]!r} is not a {t.__name__}")
+        out[name] = Conditions(**{k: t(c[k]) for k, t in CORNER_KEYS.items()})
+    return out
 
 
 def load(path: Path = SPEC) -> Spec:
@@ -62,6 +94,7 @@ def load(path: Path = SPEC) -> Spec:
         raise SpecError(f"{path}: not valid TOML: {e}") from None
     if not isinstance(data.get("released"), bool):
         raise SpecError(f"{path}: top-level 'released' must be true or false")
+    corners = _corners(path, data)
     rows, seen = [], set()
     for i, raw in enumerate(data.get("row", []), 1):
         where = f"{path}: row {i} ({raw.get('id', '?')})"
@@ -79,8 +112,8 @@ def load(path: Path = SPEC) -> Spec:
             raise SpecError(f"{where}: frozen {raw['frozen']!r}, expected true or false")
         _check_change(where, raw)
         for c in raw["corners"]:
-            if c not in kit.CORNERS:
-                raise SpecError(f"{where}: corner {c!r} unknown; expected one of {sorted(kit.CORNERS)}")
+            if c not in corners:
+                raise SpecError(f"{where}: corner {c!r} unknown; expected one of {sorted(corners)}")
         if raw["kind"] == "band":
             for key in ("band_lo", "band_hi", "f_ref"):
                 if not isinstance(raw.get(key), (int, float)):
@@ -100,7 +133,7 @@ def load(path: Path = SPEC) -> Spec:
                         frozen=raw["frozen"], analysis=raw["analysis"], reason=raw.get("reason", "")))
     if not rows:
         raise SpecError(f"{path}: no [[row]] entries")
-    return Spec(released=data["released"], rows=rows)
+    return Spec(released=data["released"], rows=rows, corners=corners)
 
 
 def _check_change(where: str, raw: dict) -> None:
@@ -160,6 +193,10 @@ def judge(row: Row, meas: dict) -> Verdict:
     view = meas.get(row.view, {})
     other_view = next((k for k in meas if k != row.view), None)
     for c in row.corners:
+        if view.get(c, {}).get("dead") and row.measure in view[c]:   # simulated, does not oscillate
+            v.values[c] = math.nan
+            v.why.append(f"{c}: the {row.view} view does not oscillate ({view[c]['dead'].split(';')[0]})")
+            continue
         m = view.get(c, {}).get(row.measure)
         om = meas.get(other_view, {}).get(c, {}).get(row.measure) if other_view else None
         if row.kind == "band":

@@ -12,6 +12,7 @@ a deck that did not run.
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 import time
 from pathlib import Path
@@ -53,8 +54,11 @@ def run_drc(gds: Path, run_dir: Path | None = None, topcell: str | None = None, 
     except RuntimeError as e:
         raise DrcError(str(e)) from None
     t0 = time.time()
-    res = run_kit_deck(kit.drc_script(), [f"--path={gds}", f"--run_dir={run_dir}", f"--mp={mp}", "--no_density"],
-                       run_dir, "drc", topcell)
+    # --density_thr sets the thread count of every deck (not only density): left alone, the
+    # kit script takes all the machine's cores, and KLayout 0.30.8's multithreaded deep mode
+    # crashed (signal 11 in a worker thread) on 3 of about 25 runs here
+    res = run_kit_deck(kit.drc_script(), [f"--path={gds}", f"--run_dir={run_dir}", f"--mp={mp}", "--no_density",
+                                          f"--density_thr={mp}"], run_dir, "drc", topcell)
     dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise DrcError(f"run_drc.py wrote no .lyrdb in {run_dir} (exit {res.returncode}); "
@@ -65,6 +69,10 @@ def run_drc(gds: Path, run_dir: Path | None = None, topcell: str | None = None, 
             counts[k] = counts.get(k, 0) + v
     if res.returncode not in (0, 1):
         raise DrcError(f"run_drc.py exit {res.returncode}; see {run_dir / 'run_drc.stdout'}")
+    crashed = re.search(r"returned non-zero exit status (-?\d+)", res.stdout + res.stderr)
+    if crashed:   # a deck that died leaves its lyrdb unwritten: nothing may be read as clean
+        raise DrcError(f"run_drc.py: a KLayout deck run died (exit status {crashed.group(1)}); "
+                       f"see {run_dir / 'run_drc.stdout'}")
     if res.returncode == 1 and not counts:
         raise DrcError(f"run_drc.py reports violations but the lyrdb has none; see {run_dir}")
     summary = {"gds": str(gds), "run_dir": str(run_dir), "seconds": round(time.time() - t0, 1),

@@ -1,6 +1,10 @@
-"""Parasitic (capacitance) extraction of a GDS cell into a simulation netlist, for orrery's lc_core.
+"""Parasitic extraction of a GDS cell into simulation netlists at one RC corner, for orrery's blocks.
 
-    extract(gds, top, sch_netlist, run_dir) -> Path of <run_dir>/<top>_extracted.spice
+    extract(gds, top, sch_netlist, run_dir, style) -> {'c': <top>_c.spice, 'rc': <top>_rc.spice, ...}
+
+Two views per RC corner (a variant of the kit's Magic `ngspice` extraction style): the C view
+(wire capacitance only) and the RC view (wire resistance networks too), so that what the wire
+resistance costs is measured, not guessed.
 
 Flow (every step writes into run_dir, which is made fresh):
   1 prep   (klayout -zz, the kit's SG13_dev PCell library loaded): read the GDS; find every
@@ -14,7 +18,9 @@ Flow (every step writes into run_dir, which is made fresh):
            two spurious sg13_lv_pmos from its p+ stubs) and it reads the inductor2 coil as
            wire, shorting LA to LB.
   2 magic  (signoff/magic_extract.tcl): extract the flat cell with coupling capacitance,
-           ext2spice cthresh 0.
+           ext2spice cthresh 0, at the corner's style; for the RC view a second run with
+           extresist (resistance networks in <top>.res.ext; the removed devices' pin labels
+           stay nodes of their own, so the coil and varactor attach where they are drawn).
   3 build  resolve each removed pin label to Magic's net (the .ext equiv lines); merge
            Magic's per-finger MOS devices into one instance per (d/s pair, g, b, l, w per
            finger) with w = total width, ng = finger count, as/ad/ps/pd summed per net;
@@ -22,6 +28,8 @@ Flow (every step writes into run_dir, which is made fresh):
            add the removed devices as their models (`inductor` w s d nr_r from
            models/inductor.lib, `sg13_hv_svaricap` w l Nx); substrate terminals go to
            Magic's substrate net; write `.subckt <top> <schematic port order>`.
+           RC view (_build_rc): per-finger MOS on extresist's sub-nodes, its resistors, and
+           the C view's capacitors spread over the sub-nodes.
 Every output is written to a temporary name and renamed when complete.
 
 CLI:  python3 signoff/extract.py GDS TOP SCH_NETLIST RUN_DIR
@@ -37,6 +45,7 @@ import shutil
 import subprocess
 import sys
 from collections import defaultdict
+from functools import partial
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
@@ -284,36 +293,44 @@ def _prep(gds: Path, top: str, run_dir: Path) -> dict:
 
 
 # --------------------------------------------------------------------------- step 2: magic
-def _magic(flat_gds: Path, top: str, run_dir: Path) -> tuple[Path, Path, str]:
-    d = run_dir / "magic"
+def _magic(flat_gds: Path, top: str, d: Path, style: str, resistance: bool) -> tuple[Path, Path, str]:
+    """Magic on the flat cell in folder d at one RC style; (spice, .ext, Magic version)."""
     d.mkdir()
     out = d / f"{top}_magic.spice"
     env = kit.tool_env(d)
-    env.update(EXTRACT_GDS=str(flat_gds), EXTRACT_TOP=top, EXTRACT_OUT=out.name)
+    env.update(EXTRACT_GDS=str(flat_gds), EXTRACT_TOP=top, EXTRACT_OUT=out.name, EXTRACT_STYLE=style,
+               EXTRACT_RES="1" if resistance else "0")
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(TCL)]
     res = _run("magic", cmd, d, env, d / "magic.log")
     errs = [ln for ln in res.stdout.splitlines() if ln.startswith("MAGIC-ERROR")]
     if errs or not (d / "magic_done.txt").exists() or not out.exists():
-        raise ExtractError(f"magic ({TCL.name} on {flat_gds}): "
+        raise ExtractError(f"magic ({TCL.name} on {flat_gds}, style {style}): "
                            + ("; ".join(errs) or f"did not finish (rc {res.returncode})")
                            + f"; see {d / 'magic.log'}")
+    ext = d / f"{top}.ext"
+    ran = [ln.split(None, 1)[1].strip() for ln in ext.read_text().splitlines() if ln.startswith("style ")]
+    if ran != [style]:  # Magic keeps its previous style when it does not know the one asked for
+        raise ExtractError(f"magic: {ext} was extracted with style {ran}, not {style!r}; see {d / 'magic.log'}")
     try:
         ver = subprocess.run(["magic", "--version"], capture_output=True, text=True).stdout.strip()
     except (OSError, subprocess.TimeoutExpired):
         ver = "?"
-    return out, d / f"{top}.ext", ver or "?"
+    return out, ext, ver or "?"
+
+
+def _root(parent: dict[str, str], a: str) -> str:
+    """Union-find: the representative of a's group in `parent` (path halving)."""
+    parent.setdefault(a, a)
+    while parent[a] != a:
+        parent[a] = parent[parent[a]]
+        a = parent[a]
+    return a
 
 
 def _read_ext(ext: Path) -> tuple[dict[str, str], str | None]:
     """(alias -> node name over the .ext 'node'/'equiv' lines, substrate node name)."""
     parent: dict[str, str] = {}
-
-    def find(a):
-        parent.setdefault(a, a)
-        while parent[a] != a:
-            parent[a] = parent[parent[a]]
-            a = parent[a]
-        return a
+    find = partial(_root, parent)
 
     nodes, substrate = [], None
     for ln in ext.read_text().splitlines():
@@ -334,7 +351,7 @@ def _read_ext(ext: Path) -> tuple[dict[str, str], str | None]:
     return {a: root_name.get(find(a), find(a)) for a in list(parent) + nodes}, substrate
 
 
-def _read_magic_spice(path: Path) -> tuple[list[dict], list[tuple[str, str, float]]]:
+def _read_magic_spice(path: Path, resistors_ok: bool = False) -> tuple[list[dict], list[tuple[str, str, float]]]:
     devices, caps = [], []
     for ln in _logical_lines(path.read_text()):
         if not ln or ln[0] in "*." or ln.lower().startswith(".ends"):
@@ -345,6 +362,8 @@ def _read_magic_spice(path: Path) -> tuple[list[dict], list[tuple[str, str, floa
             if len(w) != 4:
                 raise ExtractError(f"build: unexpected capacitor line in {path}: {ln!r}")
             caps.append((w[1], w[2], spice_value(w[3])))
+        elif kind == "R" and resistors_ok:   # the RC run's wire resistors: taken from <top>.res.ext
+            continue
         elif kind == "X":
             pos = [x for x in w[1:] if "=" not in x]
             prm = dict(x.split("=", 1) for x in w if "=" in x)
@@ -498,30 +517,8 @@ def _compare(ext_devs: list[dict], sch_devs: list[dict], ports: list[str]):
     return names, netmap, diffs
 
 
-def extract(gds: Path, top: str, sch_netlist: Path, run_dir: Path,
-            substrate_net: str | None = None, strict: bool = False) -> Path:
-    """GDS + top cell + schematic simulation netlist -> <run_dir>/<top>_extracted.spice.
-
-    substrate_net: only if the layout has no substrate tie, name the port the substrate goes to
-    (an explicit, reported assumption). strict: layout/schematic device differences are errors.
-    """
-    gds, sch_netlist, run_dir = Path(gds).resolve(), Path(sch_netlist).resolve(), Path(run_dir).resolve()
-    if not gds.is_file():
-        raise ExtractError(f"input: GDS {gds} not found")
-    if not sch_netlist.is_file():
-        raise ExtractError(f"input: schematic netlist {sch_netlist} not found")
-    sch_name, ports, sch_devs = read_schematic(sch_netlist)
-    if sch_name.lower() != top.lower():
-        raise ExtractError(f"input: schematic subckt is {sch_name!r}, top cell is {top!r}")
-    _fresh_dir(run_dir)
-
-    # 1 prep
-    prep = _prep(gds, top, run_dir)
-    # 2 magic
-    mspice, ext, magic_version = _magic(Path(prep["flat_gds"]), top, run_dir)
-    # 3 build
-    alias, substrate = _read_ext(ext)
-    mdevs, caps = _read_magic_spice(mspice)
+def _check_models(mdevs: list[dict], mspice: Path) -> None:
+    """Every device Magic wrote is a kit model taking the parameters it was given."""
     known = kit_subckts()
     problems = []
     for d in mdevs:
@@ -534,6 +531,356 @@ def extract(gds: Path, top: str, sch_netlist: Path, run_dir: Path,
             problems.append(f"{d['name']} {d['model']}: parameters {extra} not taken by the kit model")
     if problems:
         raise ExtractError(f"build ({mspice}): " + "; ".join(problems))
+
+
+def _read_res_ext(path: Path) -> tuple[dict[str, tuple[float, float, float]], list[tuple[str, str, float]]]:
+    """Magic's resistance networks: ({rnode: (capacitance weight, x, y)}, [(node, node, ohm)])."""
+    rnodes, resists = {}, []
+    for ln in path.read_text().splitlines():
+        w = ln.split()
+        if not w:
+            continue
+        if w[0] == "rnode":
+            rnodes[w[1].strip('"')] = (float(w[3]), float(w[4]), float(w[5]))
+        elif w[0] == "resist":
+            resists.append((w[1].strip('"'), w[2].strip('"'), float(w[3])))
+    return rnodes, resists
+
+
+_SUB = re.compile(r"^(.*)\.([nt]\d+)$")  # extresist's sub-nodes: <net>.n<k> (wire), <net>.t<k> (terminal)
+
+
+def r_eff(resists: list[tuple[str, str, float]], a: set[str], b: set[str]) -> float:
+    """Effective resistance (ohm) between node set a (tied together) and node set b (tied), over
+    a resistor network; 0 where they share a node, inf where no path joins them."""
+    if a & b:
+        return 0.0
+    import numpy as np
+
+    tie = lambda n: "@A" if n in a else "@B" if n in b else n  # noqa: E731
+    adj: dict[str, list[tuple[str, float]]] = defaultdict(list)
+    for x, y, r in resists:
+        x, y = tie(x), tie(y)
+        if x != y:
+            adj[x].append((y, r))
+            adj[y].append((x, r))
+    seen, todo = {"@A"}, ["@A"]      # only the part of the network that a reaches
+    while todo:
+        for y, _ in adj[todo.pop()]:
+            if y not in seen:
+                seen.add(y)
+                todo.append(y)
+    if "@B" not in seen:
+        return math.inf
+    nodes = {n: i for i, n in enumerate(sorted(seen))}
+    n = len(nodes)
+    g = np.zeros((n, n))
+    for x in seen:
+        for y, r in adj[x]:
+            c = 1.0 / max(r, 1e-9)   # each edge is seen from both ends: diagonal and off-diagonal once
+            g[nodes[x], nodes[x]] += c
+            g[nodes[x], nodes[y]] -= c
+    ia, ib = nodes["@A"], nodes["@B"]
+    keep = [k for k in range(n) if k != ib]     # b is the reference node
+    rhs = np.zeros(n)
+    rhs[ia] = 1.0
+    try:
+        v = np.linalg.solve(g[np.ix_(keep, keep)], rhs[keep])
+    except np.linalg.LinAlgError:
+        return math.inf
+    return float(v[keep.index(ia)])
+
+
+R_SHORT = 0.01   # ohm: wire pieces below this are merged into one node (a 10 mOhm via field or strap)
+MAX_STAR = 6     # eliminate wire nodes of up to this many neighbours (star-mesh: exact at DC)
+
+
+def reduce_network(resists: list[tuple[str, str, float]], keep: set[str], names: set[str] = frozenset(),
+                   r_short: float = R_SHORT, max_degree: int = MAX_STAR
+                   ) -> tuple[list[tuple[str, str, float]], dict[str, dict[str, float]]]:
+    """A smaller resistor network with the same DC resistance between the kept nodes (device
+    pins, ports, labels): nodes joined by less than r_short merge; wire nodes of at most
+    max_degree neighbours are eliminated by the star-mesh transform (exact at DC). A node in
+    `names` (the ports) keeps its name when it merges: the subcircuit's pins must stay nodes.
+    Returns (resistors, share): share[node] = {surviving node: fraction}, how a capacitance on
+    an original node is carried over (an eliminated node's share goes to its neighbours in
+    proportion to their conductance to it: the quick-node approximation, exact as the node's
+    RC time constant goes to zero). Measured on lc_core at tt: 723 extracted resistors became
+    55, the largest port-to-device change 0.033 ohm, the core transient's f0 and amplitude
+    moved 0.01 % and 0.6 %, and its CPU fell from about 150 s to 9 s (the C view's: 4 s)."""
+    parent: dict[str, str] = {}
+    find = partial(_root, parent)
+
+    for a, b, r in resists:
+        if r < r_short:
+            ra, rb = find(a), find(b)
+            if ra != rb:   # a port, else a kept node, stays the representative of its group
+                rank = lambda n: (n in names, n in keep)  # noqa: E731
+                if rank(rb) > rank(ra):
+                    ra, rb = rb, ra
+                parent[rb] = ra
+    g: dict[str, dict[str, float]] = defaultdict(lambda: defaultdict(float))
+    for a, b, r in resists:
+        a, b = find(a), find(b)
+        if a != b:
+            c = 1.0 / r
+            g[a][b] += c
+            g[b][a] += c
+    share: dict[str, dict[str, float]] = {}
+    kept = {find(k) for k in keep}
+    todo = sorted(n for n in g if n not in kept)
+    while todo:
+        progress = []
+        for n in todo:
+            nb = g[n]
+            if len(nb) > max_degree:
+                continue
+            tot = sum(nb.values())
+            share[n] = {k: v / tot for k, v in nb.items()}
+            items = list(nb.items())
+            for i, (a, ga) in enumerate(items):
+                del g[a][n]
+                for b, gb in items[i + 1:]:
+                    c = ga * gb / tot
+                    g[a][b] += c
+                    g[b][a] += c
+            del g[n]
+            progress.append(n)
+        if not progress:
+            break
+        todo = [n for n in todo if n not in share]
+
+    def dist(n, depth=0):
+        if depth > 10000:
+            raise ExtractError("reduce_network: elimination chain does not end")
+        if n in share:
+            out: dict[str, float] = defaultdict(float)
+            for k, f in share[n].items():
+                for m, h in dist(k, depth + 1).items():
+                    out[m] += f * h
+            return out
+        return {n: 1.0}
+
+    nodes = {x for a, b, _ in resists for x in (a, b)} | set(keep)
+    full = {n: dict(dist(find(n))) for n in nodes}
+    out = sorted({(min(a, b), max(a, b)) for a in g for b in g[a]})
+    return [(a, b, 1.0 / g[a][b]) for a, b in out], full
+
+
+def _build_rc(ctx: dict, rspice: Path, resext: Path, ext: Path) -> dict:
+    """The RC view: Magic's per-finger devices on extresist's sub-nodes, the wire resistors of
+    <top>.res.ext, and the C-only run's capacitors spread over each net's sub-nodes.
+
+    Capacitance is not taken from the resistance run: extresist moves coupling capacitance to
+    the substrate and ext2spice keeps the lumped net capacitance beside the spread one (double
+    counting, and coupling turned into ground capacitance). The C-only run's capacitors (same
+    style) are placed instead: each capacitor's share on a net follows extresist's weights of
+    that net's sub-nodes, and each share lands on the nearest sub-node of the other net.
+    """
+    rnodes, resists = _read_res_ext(resext)
+    alias, substrate = _read_ext(ext)
+    key = lambda n: n.rstrip("#")  # noqa: E731  Magic writes a_n918_0# in .ext, a_n918_0.t3 in .res.ext
+    root_of_alias = {key(a): key(r) for a, r in alias.items()}
+    if substrate:
+        root_of_alias.setdefault(key(substrate), key(substrate))
+
+    def root(node: str) -> str:
+        k = key(node)
+        if k in root_of_alias:
+            return root_of_alias[k]
+        m = _SUB.match(k)
+        if m and key(m.group(1)) in root_of_alias:
+            return root_of_alias[key(m.group(1))]
+        raise ExtractError(f"build (RC): node {node!r} of {rspice} / {resext} belongs to no net of {ext}")
+
+    # final names: the C view's names (ports in schematic spelling, layout nets renamed to the
+    # schematic's where the device match tied them) with extresist's suffix or label kept
+    c_name = ctx["final"]   # Magic net name (key) -> name in the C view
+
+    def final(node: str) -> str:
+        r = root(node)
+        base = c_name.get(r, r)
+        k = key(node)
+        return base if k == r else f"{base}.{_SUB.match(k).group(2) if _SUB.match(k) else k}"
+
+    by_net: dict[str, list[str]] = defaultdict(list)
+    for n in rnodes:
+        by_net[root(n)].append(n)
+    ports = {p.lower() for p in ctx["ports"]}
+    for net, nodes in by_net.items():   # a port's own node must be in its network, or the port floats
+        if c_name.get(net, net).lower() in ports and net not in {key(x) for x in nodes}:
+            raise ExtractError(f"build (RC): port net {net} has a resistance network in {resext} without a node "
+                               f"named {net}: the port would float")
+
+    mdevs, _ = _read_magic_spice(rspice, resistors_ok=True)
+    _check_models(mdevs, rspice)
+    for d in mdevs:
+        d["rnets"] = list(d["nets"])
+        d["nets"] = [root(n) for n in d["nets"]]
+    merged, _ = _merge_mos([dict(d) for d in mdevs])
+    by_finger = {d["name"]: d for d in mdevs}
+    rfin = [(final(x), final(y), r) for x, y, r in resists]
+
+    def centre(nodes: list[str]) -> str:
+        """The node of a device terminal's fingers with the least summed resistance to the others:
+        the merged device attaches there (the fingers' own M1/M2 straps are a few tenths of an ohm)."""
+        nodes = sorted(set(nodes))
+        if len(nodes) == 1:
+            return nodes[0]
+        return min(nodes, key=lambda n: (sum(r_eff(rfin, {n}, {o}) for o in nodes if o != n), n))
+
+    # Fingers stay merged into one device (w total, ng) as in the C view and the schematic: the
+    # kit's PSP instance with nf=ng is the device the kit describes (its model card says the
+    # extractor must hand ng-devices their totals); 6 separate 1-finger instances of the pair
+    # gave 2 % lower f0 than one 6-finger device with the same areas, with no wire R at all.
+    c_devs = ctx["merged_devs"]
+
+    def sig(d):   # the same device in both runs: model, sizes, nets (a MOS's drain and source unordered)
+        n = [key(x).lower() for x in d["nets"]]
+        nets = (n[1], n[3], frozenset((n[0], n[2]))) if d["model"] in MOS_MODELS else tuple(n)
+        return d["model"], nets, d["params"].get("w"), d["params"].get("l")
+
+    lines_dev = []
+    for m in merged:
+        hits = [i for i, c in enumerate(c_devs) if sig(c) == sig(m)]
+        if len(hits) != 1:
+            raise ExtractError(f"build (RC): device {m['model']} {m['nets']} of the resistance run matches "
+                               f"{len(hits)} devices of the C-only run")
+        name = ctx["names"][hits[0]]
+        if m["model"] in MOS_MODELS:
+            fingers = [by_finger[f] for f in m["from"]]
+            pins = []
+            for k, net in enumerate(m["nets"]):
+                cand = []
+                for f in fingers:
+                    if k in (0, 2):   # drain / source: the finger's end that is on this net
+                        cand += [f["rnets"][j] for j in (0, 2) if f["nets"][j] == net]
+                    else:
+                        cand.append(f["rnets"][k])
+                pins.append(centre([final(c) for c in cand]))
+        else:
+            pins = [final(n) for n in by_finger[m["name"]]["rnets"]]
+        prm = " ".join(f"{a}={b}" for a, b in m["params"].items())
+        lines_dev.append(f"{name} {' '.join(pins)} {m['model']} {prm}")
+    sub_node = key(ctx["magic_sub"])   # the substrate is vss, a port: it keeps its own node (checked above)
+    for a in ctx["added_raw"]:
+        nets = []
+        for pin, t in zip(REMOVED_PINS[a["model"]], a["labels"]):
+            nets.append(final(t) if key(t) in {key(x) for x in rnodes} else final(root(t)))
+        nets.append(final(sub_node))
+        prm = " ".join(f"{k}={v}" for k, v in a["params"].items())
+        lines_dev.append(f"{a['name']} {' '.join(nets)} {a['model']} {prm}")
+
+    # An internal net whose own node extresist dropped (killnode) gets one back: the centre of its
+    # device pins takes the bare net name, so benches find `tail` in both views (ISF kicks, held
+    # nodes of the phase-noise benches).
+    own = {final(n) for n in rnodes}
+    rename: dict[str, str] = {}
+    for net in {c_name.get(k, k) for k in by_net} - own:
+        pins = sorted({x for line in lines_dev for x in line.split()[1:] if x.split(".")[0] == net})
+        if pins:
+            rename[centre(pins)] = net
+    ren = lambda n: rename.get(n, n)  # noqa: E731
+    lines_dev = [" ".join(ren(x) for x in line.split()) for line in lines_dev]
+    rfin = [(ren(x), ren(y), r) for x, y, r in rfin]
+
+    # the network the netlist carries: reduced (reduce_network), the same DC resistance between
+    # every device pin, label and port
+    pins = {x for line in lines_dev for x in [t for t in line.split()[1:] if "=" not in t][:-1]}
+    keep = pins | {p for p in ctx["ports"]} | {ren(final(n)) for n in rnodes if ren(final(n)) in set(rename.values())}
+    red, share = reduce_network(rfin, keep, set(ctx["ports"]))
+    at = lambda n: share.get(n, {n: 1.0})  # noqa: E731
+
+    def pin(n):
+        d = at(n)
+        if len(d) != 1:
+            raise ExtractError(f"build (RC): device pin {n} did not survive the network reduction")
+        return next(iter(d))
+    lines_dev = [" ".join(pin(t) if t in pins else t for t in line.split()) for line in lines_dev]
+    rlines = [f"Rw{j} {x} {y} {r:.6g}" for j, (x, y, r) in enumerate(red)]
+
+    # capacitors of the C-only run, spread over the sub-nodes
+    def spread(net: str) -> list[tuple[str, float, float, float]]:
+        nodes = by_net.get(net)
+        if not nodes:
+            return [(net, 1.0, math.nan, math.nan)]
+        tot = sum(max(rnodes[n][0], 0.0) for n in nodes)
+        return [(n, (max(rnodes[n][0], 0.0) / tot) if tot > 0 else 1.0 / len(nodes), rnodes[n][1], rnodes[n][2])
+                for n in nodes]
+
+    def nearest(net: str, x: float, y: float) -> str:
+        cand = spread(net)
+        if len(cand) == 1 or math.isnan(x):
+            return cand[0][0]
+        return min(cand, key=lambda c: (c[2] - x) ** 2 + (c[3] - y) ** 2)[0]
+
+    pieces: dict[tuple[str, str], float] = defaultdict(float)
+    for a_net, b_net, c in ctx["magic_caps"]:
+        ka, kb = key(a_net), key(b_net)
+        for this, other in ((ka, kb), (kb, ka)):
+            for n, w, x, y in spread(this):
+                o = nearest(other, x, y)
+                for na, fa in at(ren(final(n))).items():
+                    for nb, fb in at(ren(final(o))).items():
+                        pieces[tuple(sorted((na, nb)))] += c * w / 2 * fa * fb
+    clines = [f"Cw{j} {a} {b} {fmt(c, 'f')}" for j, ((a, b), c) in enumerate(sorted(pieces.items()))
+              if a != b and c > 0]
+
+    # the tank-wiring resistance per net: from the node named after the net (its port, or where
+    # Magic keeps its name) to each device's pin on it
+    term: dict[str, dict[str, set[str]]] = defaultdict(lambda: defaultdict(set))
+    for line in lines_dev:
+        w = line.split()
+        pos = [x for x in w[1:] if "=" not in x][:-1]
+        for n in pos:
+            term[n.split(".")[0]][re.sub(r"_f\d+$", "", w[0])].add(n)
+    r_net, r_red = {}, {}
+    own = {ren(final(n)) for n in rnodes} - set(rename.values())
+    for net in sorted({c_name.get(k, k) for k in by_net}):
+        groups = sorted(term[net].items())
+        if net in own:    # a port: from the port to each device (and the same on the reduced network)
+            r_net[net] = {dev: round(r_eff(rfin, {net}, nodes), 4) for dev, nodes in groups}
+            r_red[net] = {dev: r_eff(red, {pin(net)}, {pin(n) for n in nodes}) for dev, nodes in groups}
+        else:             # an internal net: between each pair of its devices
+            r_net[net] = {f"{a}-{b}": round(r_eff(rfin, na, nb), 4)
+                          for i, (a, na) in enumerate(groups) for b, nb in groups[i + 1:]}
+    err = max((abs(r_red[n][d] - r_net[n][d]) for n in r_red for d in r_red[n]), default=0.0)
+    return {"devices": lines_dev, "resistors": rlines, "capacitors": clines, "r_per_net": r_net,
+            "rnodes": len(rnodes), "n_resistors": len(resists), "reduced_resistors": len(red),
+            "reduction_error_ohm": err}
+
+
+def extract(gds: Path, top: str, sch_netlist: Path, run_dir: Path, style: str = kit.RC_STYLE + "()",
+            resistance: bool = True, substrate_net: str | None = None, strict: bool = False) -> dict:
+    """GDS + top cell + schematic simulation netlist -> the extracted views at one RC style:
+    {'c': <run_dir>/<top>_c.spice (wire capacitance only), 'rc': <run_dir>/<top>_rc.spice (wire
+    resistance and capacitance; only with resistance=True), 'report': report.json}.
+
+    style: the Magic extraction style (kit.Corner.rc_style: 'ngspice()', 'ngspice(hrhc)', ...).
+    substrate_net: only if the layout has no substrate tie, name the port the substrate goes to
+    (an explicit, reported assumption). strict: layout/schematic device differences are errors.
+    """
+    gds, sch_netlist, run_dir = Path(gds).resolve(), Path(sch_netlist).resolve(), Path(run_dir).resolve()
+    if not gds.is_file():
+        raise ExtractError(f"input: GDS {gds} not found")
+    if not sch_netlist.is_file():
+        raise ExtractError(f"input: schematic netlist {sch_netlist} not found")
+    if not re.fullmatch(rf"{kit.RC_STYLE}\((|[a-z]+)\)", style):
+        raise ExtractError(f"input: style {style!r}: expected {kit.RC_STYLE}(<variant>), e.g. {kit.RC_STYLE}(hrhc)")
+    sch_name, ports, sch_devs = read_schematic(sch_netlist)
+    if sch_name.lower() != top.lower():
+        raise ExtractError(f"input: schematic subckt is {sch_name!r}, top cell is {top!r}")
+    _fresh_dir(run_dir)
+
+    # 1 prep
+    prep = _prep(gds, top, run_dir)
+    # 2 magic: capacitance only (the C view, and every capacitor of the RC view)
+    mspice, ext, magic_version = _magic(Path(prep["flat_gds"]), top, run_dir / "magic", style, False)
+    # 3 build
+    alias, substrate = _read_ext(ext)
+    mdevs, caps = _read_magic_spice(mspice)
+    magic_caps = list(caps)
+    _check_models(mdevs, mspice)
     n_magic = len(mdevs)
     devs, merge_notes = _merge_mos(mdevs)
 
@@ -553,6 +900,8 @@ def extract(gds: Path, top: str, sch_netlist: Path, run_dir: Path,
     if sub not in nets_seen:
         raise ExtractError(f"build: Magic's substrate node {substrate!r} ({ext}) is on no device or capacitor "
                            f"of {mspice}")
+    magic_sub = sub
+    tie = {}
     if sub.lower() not in {p.lower() for p in ports}:
         if substrate_net is None:
             raise ExtractError(
@@ -561,8 +910,12 @@ def extract(gds: Path, top: str, sch_netlist: Path, run_dir: Path,
                 f"substrate_net=/--substrate-net to tie it on purpose")
         if substrate_net.lower() not in {p.lower() for p in ports}:
             raise ExtractError(f"input: substrate_net {substrate_net!r} is not a port of {top}")
+        if resistance:
+            raise ExtractError("input: substrate_net (an untied substrate) and resistance extraction do not go "
+                               "together: tie the substrate in the layout")
         devs = [{**d, "nets": [substrate_net if n == sub else n for n in d["nets"]]} for d in devs]
         caps = [(substrate_net if a == sub else a, substrate_net if b == sub else b, c) for a, b, c in caps]
+        tie = {sub: substrate_net}
         sub = substrate_net
         caps = [c for c in caps if c[0] != c[1]]   # the tie makes substrate-to-port caps self-loops
 
@@ -581,7 +934,7 @@ def extract(gds: Path, top: str, sch_netlist: Path, run_dir: Path,
         else:
             prm = {k: str(r["params"][k]) for k in REMOVED_MODELS[model]}
             source = "layout PCell parameters"
-        nets = []
+        nets, labels = [], []
         for pin in REMOVED_PINS[model]:
             t = r["terminals"][pin]
             net = alias.get(t["label"])
@@ -590,8 +943,10 @@ def extract(gds: Path, top: str, sch_netlist: Path, run_dir: Path,
                     f"build: {r['path']} ({r['pcell']}) pin {pin} at {t['box_um']} um: Magic has no net for "
                     f"its label {t['label']} in {ext}; nothing in the layout connects to that pin")
             nets.append(net)
+            labels.append(t["label"])
         nets.append(sub)
-        added.append({"model": model, "nets": nets, "params": prm, "from": [r["path"]], "source": source})
+        added.append({"model": model, "nets": nets, "params": prm, "from": [r["path"]], "source": source,
+                      "labels": labels})
     devs = devs + added
 
     # floating pins: a removed device pin whose net has no other device terminal and is no port
@@ -619,6 +974,7 @@ def extract(gds: Path, top: str, sch_netlist: Path, run_dir: Path,
     # unlabelled layout nets that the match ties to a schematic net take the schematic name
     layout_low = {n.lower() for d in devs for n in d["nets"]} | {n.lower() for a, b, _ in caps for n in (a, b)}
     rename = {ln: sn for sn, ln in netmap.items() if ln.lower() != sn and sn not in layout_low}
+    merged_devs = [dict(d) for d in devs]
     devs = [{**d, "nets": [rename.get(n, n) for n in d["nets"]]} for d in devs]
     caps = [(rename.get(a, a), rename.get(b, b), c) for a, b, c in caps]
     if diffs and strict:
@@ -634,48 +990,77 @@ def extract(gds: Path, top: str, sch_netlist: Path, run_dir: Path,
         if a == sub:
             csub[b] += c
 
-    # write
-    gds_sha = hashlib.sha256(gds.read_bytes()).hexdigest()[:16]
-    lines = [f"* {top}: extracted by signoff/extract.py (Magic {magic_version}, kit magic tech, cthresh 0,",
-             f"*   coupling capacitance, no resistance) from {gds} (sha256 {gds_sha}...), top {top}",
-             f"* schematic port order from {sch_netlist}",
-             f"* Magic devices: {n_magic} (MOS per finger) -> {len(devs) - len(added)} after finger merge;",
-             f"* + {len(added)} model instances for devices removed before Magic (inductor2 -> `inductor`,",
-             f"*   SVaricap -> sg13_hv_svaricap); their substrate pin -> Magic substrate net {sub}",
-             f"* parasitic capacitors: {len(caps)}; node totals (fF): "
-             + " ".join(f"{n}={v * 1e15:.2f}" for n, v in sorted(ctot.items(), key=lambda x: -x[1]) if n != sub),
-             ]
-    for ln, sn in sorted(rename.items()):
-        lines.append(f"* layout net {ln} is schematic net {sn} (device match); named {sn} here")
-    for note in diffs:
-        lines.append(f"* LAYOUT/SCHEMATIC DIFFERENCE: {note}")
-    lines.append(f".subckt {top} {' '.join(ports)}")
-    used_names, k = set(), 0
+    # device names: the schematic's where matched
+    used_names, k, dev_names = set(), 0, {}
     for i, d in enumerate(devs):
         nm = names.get(i)
         if nm is None or nm in used_names:
             k += 1
             nm = f"XE{k}"
         used_names.add(nm)
+        dev_names[i] = nm
+
+    gds_sha = hashlib.sha256(gds.read_bytes()).hexdigest()[:16]
+    head = [f"* {top}: extracted by signoff/extract.py (Magic {magic_version}, kit magic tech, style {style},",
+            f"*   cthresh 0) from {gds} (sha256 {gds_sha}...), top {top}",
+            f"* schematic port order from {sch_netlist}",
+            f"* Magic devices: {n_magic} (MOS per finger); + {len(added)} model instances for devices removed",
+            f"*   before Magic (inductor2 -> `inductor`, SVaricap -> sg13_hv_svaricap); their substrate pin",
+            f"*   -> Magic substrate net {sub}"]
+    for ln, sn in sorted(rename.items()):
+        head.append(f"* layout net {ln} is schematic net {sn} (device match); named {sn} here")
+    for note in diffs:
+        head.append(f"* LAYOUT/SCHEMATIC DIFFERENCE: {note}")
+
+    # the C view: fingers merged (w total, ng), wire capacitance
+    lines = head + [f"* C view: wire capacitance (area, fringe, coupling), no wire resistance; {len(caps)} "
+                    f"capacitors; node totals (fF): "
+                    + " ".join(f"{n}={v * 1e15:.2f}" for n, v in sorted(ctot.items(), key=lambda x: -x[1]) if n != sub),
+                    f".subckt {top} {' '.join(ports)}"]
+    for i, d in enumerate(devs):
         prm = " ".join(f"{a}={b}" for a, b in d["params"].items())
-        lines.append(f"{nm} {' '.join(d['nets'])} {d['model']} {prm}")
-    caps = sorted(((a, b) if (b == sub or (a != sub and a < b)) else (b, a)) + (c,) for a, b, c in caps)
-    for j, (a, b, c) in enumerate(caps):
+        lines.append(f"{dev_names[i]} {' '.join(d['nets'])} {d['model']} {prm}")
+    ccaps = sorted(((a, b) if (b == sub or (a != sub and a < b)) else (b, a)) + (c,) for a, b, c in caps)
+    for j, (a, b, c) in enumerate(ccaps):
         lines.append(f"Cp{j} {a} {b} {fmt(c, 'f')}")
     lines.append(f".ends {top}")
-    out = run_dir / f"{top}_extracted.spice"
+    out_c = run_dir / f"{top}_c.spice"
+
     report = {
         "gds": str(gds), "gds_sha256": gds_sha, "top": top, "schematic": str(sch_netlist), "ports": ports,
-        "magic_version": magic_version, "pcells_in_gds": prep["pcells"],
+        "style": style, "magic_version": magic_version, "pcells_in_gds": prep["pcells"],
         "removed": [{k: r[k] for k in ("path", "pcell", "model", "params", "terminals")} for r in prep["removed"]],
         "added": added, "merge": merge_notes, "magic_devices": n_magic,
         "devices": len(devs), "substrate": sub, "parasitic_caps": len(caps),
         "node_cap_fF": {n: round(v * 1e15, 4) for n, v in sorted(ctot.items(), key=lambda x: -x[1])},
         "node_cap_to_substrate_fF": {n: round(v * 1e15, 4) for n, v in sorted(csub.items(), key=lambda x: -x[1])},
-        "schematic_differences": diffs, "renamed_nets": rename, "netlist": str(out),
+        "schematic_differences": diffs, "renamed_nets": rename, "netlist_c": str(out_c),
     }
+    out = {"c": out_c, "report": run_dir / "report.json"}
+    if resistance:
+        rspice, rext, _ = _magic(Path(prep["flat_gds"]), top, run_dir / "magic_rc", style, True)
+        resext = rext.with_name(f"{top}.res.ext")
+        final = {}
+        for n in nets_seen:
+            final[n.rstrip("#")] = rename.get(pmap.get(n, n), pmap.get(n, n))
+        added_raw = [{**a, "name": dev_names[len(devs) - len(added) + i]} for i, a in enumerate(added)]
+        rc = _build_rc({"final": final, "merged_devs": merged_devs[:len(devs) - len(added)], "names": dev_names,
+                        "magic_sub": magic_sub, "added_raw": added_raw, "magic_caps": magic_caps,
+                        "ports": ports}, rspice, resext, rext)
+        out_rc = run_dir / f"{top}_rc.spice"
+        rlines = head + [f"* RC view: wire resistance from Magic extresist ({rc['n_resistors']} resistors over "
+                         f"{rc['rnodes']} sub-nodes, reduced to {rc['reduced_resistors']} with the same DC",
+                         f"*   resistance between pins (largest port-to-device change {rc['reduction_error_ohm']:.4f} ohm)",
+                         "*   and the C view's capacitors spread over the sub-nodes (signoff/extract.py _build_rc)",
+                         f".subckt {top} {' '.join(ports)}", *rc["devices"], *rc["resistors"], *rc["capacitors"],
+                         f".ends {top}"]
+        report.update({"netlist_rc": str(out_rc), "rc_resistors": rc["n_resistors"], "rc_subnodes": rc["rnodes"],
+                       "rc_reduced_resistors": rc["reduced_resistors"],
+                       "rc_reduction_error_ohm": rc["reduction_error_ohm"], "r_per_net_ohm": rc["r_per_net"]})
+        write_atomic(out_rc, "\n".join(rlines) + "\n")
+        out["rc"] = out_rc
     write_atomic(run_dir / "report.json", json.dumps(report, indent=1))
-    write_atomic(out, "\n".join(lines) + "\n")
+    write_atomic(out_c, "\n".join(lines) + "\n")
     return out
 
 
@@ -685,13 +1070,21 @@ def main(argv=None) -> int:
     ap.add_argument("top")
     ap.add_argument("sch_netlist", type=Path, help="schematic simulation netlist (.subckt, port order)")
     ap.add_argument("run_dir", type=Path, help="run folder, e.g. build/extract/<name> (made fresh)")
+    ap.add_argument("--style", default=kit.RC_STYLE + "()",
+                    help="Magic extraction style of the RC corner: ngspice() typical, ngspice(hrhc), ngspice(lrlc)")
+    ap.add_argument("--no-resistance", action="store_true", help="the C view only")
     ap.add_argument("--substrate-net", help="tie an untied substrate to this port (explicit assumption)")
     ap.add_argument("--strict", action="store_true", help="layout/schematic device differences are errors")
     a = ap.parse_args(argv)
     try:
-        out = extract(a.gds, a.top, a.sch_netlist, a.run_dir, a.substrate_net, a.strict)
-        rep = json.loads((Path(a.run_dir) / "report.json").read_text())
-        print(f"netlist: {out}")
+        out = extract(a.gds, a.top, a.sch_netlist, a.run_dir, a.style, not a.no_resistance, a.substrate_net,
+                      a.strict)
+        rep = json.loads(out["report"].read_text())
+        for view in ("c", "rc"):
+            if view in out:
+                print(f"netlist ({view} view): {out[view]}")
+        for net, devs in rep.get("r_per_net_ohm", {}).items():
+            print(f"R({net}) from its node to: " + ", ".join(f"{d} {r:.3f}" for d, r in devs.items()))
         print(f"devices: magic {rep['magic_devices']} -> {rep['devices']} in the netlist; "
               f"parasitic caps {rep['parasitic_caps']}; substrate net {rep['substrate']}")
         for n in ("outp", "outn", "tail", "vdd"):

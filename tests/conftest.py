@@ -28,6 +28,27 @@ def flow_result(need_kit):
     return flow.run(CI / "main", write_report=False)
 
 
+@pytest.fixture(scope="module")
+def run(flow_result):
+    """The signed-off files of CI's flow run: GDS, CDL and the kit LVS's lvsdb."""
+    o = flow_result.out
+    files = {"gds": o / "layout" / "lc_core.gds", "cdl": o / "netlist" / "lc_core.cdl",
+             "lvsdb": o / "lvs" / "lc_core.lvsdb"}
+    missing = [str(p) for p in files.values() if not p.is_file()]
+    assert not missing, f"flow run {o} lacks {missing}"
+    return files
+
+
+@pytest.fixture(scope="module")
+def scratch(request):
+    """A fresh scratch folder for the test module: build/ci/<module name without test_>."""
+    import shutil
+    d = CI / request.module.__name__.removeprefix("test_")
+    shutil.rmtree(d, ignore_errors=True)  # kit decks need fresh run folders
+    d.mkdir(parents=True)
+    return d
+
+
 @pytest.fixture(scope="session")
 def tank_tt(need_kit):
     """The tank, its parts and the pair's noise at tt, measured once (build/ci/tank)."""
@@ -40,8 +61,8 @@ def tank_tt(need_kit):
 def pn_cross(flow_result):
     """The noise-transient cross-check of the extracted core's LTV phase noise at tt, once."""
     from orrery import phase_noise
-    x = phase_noise.cross_check(CI / "pn_tran", flow_result.out / "extract" / "lc_core_extracted.spice",
-                                flow_result.pn["tt"])
+    from orrery import flow
+    x = phase_noise.cross_check(CI / "pn_tran", flow.extracted(flow_result.out, "tt"), flow_result.pn["tt"])
     record("pn_cross", x)
     return x
 

@@ -1,17 +1,20 @@
-"""Planted faults, made on the fly from the generator and the schematic (no GDS in git):
-each must be caught by the check that owns it, or CI fails."""
+"""Planted faults, made on the fly (no GDS in git): each must be caught by the check that owns
+it, for its own reason, and not by the checks it is isolated from, or CI fails.  The layout
+faults are patches (tests/faults/layout_patches.py) applied here to a copy of the generator or
+of the schematic CDL, then signed off against the original CDL: the product has no fault switch."""
 import dataclasses
 import re
+import shutil
 
 import pytest
 
 from conftest import CI, record
+from faults.layout_patches import CONNECTIVITY, DEVICE_PARAMS, DRC, FAULTS as LAYOUT_FAULTS, LVS, RING
 from orrery import kit, layout, measure, netlist, spec
-from signoff import drc, guard_ring, lvs
+from signoff import connectivity, device_params, drc, guard_ring, lvs
 
 SCH = kit.REPO / "design" / "core" / "lc_core.sch"
 FAULTS = CI / "faults"
-SPACING_RULE = re.compile(r"^(M[1-5]|TM[12])\.b\d*$")  # metal spacing rules of the kit deck
 
 
 @pytest.fixture(scope="module")
@@ -19,38 +22,91 @@ def cdl(need_kit):
     return netlist.netlist(SCH, FAULTS / "netlist", lvs=True)
 
 
-def build(fault, cdl):
-    run = FAULTS / fault
-    gds, _ = layout.build(cdl, run / "lc_core.gds", fault=fault)
+def replace_once(text: str, old: str, new: str, where: str) -> str:
+    """text with the one occurrence of `old` replaced: a patch that no longer fits (0 or 2+
+    places) must fail here, not plant something else."""
+    n = text.count(old)
+    if n != 1:
+        raise ValueError(f"{where}: the snippet to replace occurs {n} times, expected exactly once:\n{old}")
+    return text.replace(old, new)
+
+
+def patch_cdl(text: str, edits, where: str) -> str:
+    """CDL text with each (device, parameter, old, new) edit made on that device's one line."""
+    lines = text.splitlines()
+    for dev, key, old, new in edits:
+        at = [i for i, ln in enumerate(lines) if ln.split()[:1] == [dev]]
+        if len(at) != 1:
+            raise ValueError(f"{where}: device {dev} is on {len(at)} lines, expected one")
+        lines[at[0]] = replace_once(lines[at[0]] + " ", f" {key}={old} ", f" {key}={new} ", f"{where}: {dev}").rstrip()
+    return "\n".join(lines) + "\n"
+
+
+def build_faulty(fault, cdl):
+    """(run folder, GDS) of the layout with `fault` planted in a copy of the generator or of the CDL."""
+    run = FAULTS / fault.name
+    shutil.rmtree(run, ignore_errors=True)  # the kit decks need fresh run folders
+    run.mkdir(parents=True)
+    script, layout_cdl = layout.GENERATOR, cdl
+    if fault.old:
+        script = run / layout.GENERATOR.name
+        script.write_text(replace_once(layout.GENERATOR.read_text(), fault.old, fault.new, str(layout.GENERATOR)))
+    if fault.cdl:
+        layout_cdl = run / "lc_core_layout.cdl"  # the layout's sizes; sign-off is against `cdl`
+        layout_cdl.write_text(patch_cdl(cdl.read_text(), fault.cdl, str(cdl)))
+    gds, _ = layout.generate(script, layout_cdl, run / "lc_core.gds")
     return run, gds
 
 
-def test_spacing_cut_caught_by_drc(cdl):
-    run, gds = build("spacing", cdl)
-    d = drc.run_drc(gds, run / "drc", topcell="lc_core")
-    named = sorted(r for r in d["rules"] if SPACING_RULE.match(r))
-    record("fault_spacing", {"check": "DRC", "caught": bool(named), "says": d["rules"]})
-    assert named, f"DRC did not name a metal spacing rule: {d['rules']}"
+def run_check(check: str, run, gds, cdl, lvs_run: dict) -> tuple[bool, str]:
+    """(caught, message) of one sign-off check on a faulty GDS; the checks that read the kit
+    LVS's result (connectivity, exact parameters) share one LVS run (lvs_run caches it)."""
+    if check == DRC:
+        d = drc.run_drc(gds, run / "drc", topcell="lc_core", mp=1)
+        return d["violations"] > 0, ", ".join(f"{r} {n}" for r, n in d["rules"].items()) or "clean"
+    if check == RING:
+        ok, why, _ = guard_ring.check(gds, "lc_core")
+        return not ok, why
+    if "r" not in lvs_run:
+        lvs_run["r"] = lvs.run_lvs(gds, cdl, run / "lvs", topcell="lc_core")
+    r = lvs_run["r"]
+    if check == LVS:
+        return not r["match"], r["reason"]
+    if check == CONNECTIVITY:
+        c = connectivity.check(gds, cdl, r["lvsdb"], run / "connectivity", topcell="lc_core")
+        return not c["pass"], c["reason"]
+    if check == DEVICE_PARAMS:
+        c = device_params.check(cdl, r["lvsdb"], run / "device_params", topcell="lc_core")
+        return not c["pass"], c["reason"]
+    raise ValueError(f"check={check!r}: expected one of {DRC}, {LVS}, {RING}, {CONNECTIVITY}, {DEVICE_PARAMS}")
 
 
-@pytest.mark.parametrize("fault, needle", [
-    ("open", "Mismatch"),
-    ("short", "outn,outp"),
-    ("pair_width", "size mismatch"),
-])
-def test_layout_fault_caught_by_lvs(cdl, fault, needle):
-    run, gds = build(fault, cdl)
-    r = lvs.run_lvs(gds, cdl, run / "lvs", topcell="lc_core")
-    record(f"fault_{fault}", {"check": "LVS", "caught": not r["match"], "says": r["reason"][:300]})
-    assert not r["match"], f"LVS matched a layout with fault {fault}"
-    assert needle in r["reason"], r["reason"]
+@pytest.mark.parametrize("fault", LAYOUT_FAULTS, ids=lambda f: f.name)
+def test_layout_fault(cdl, fault):
+    run, gds = build_faulty(fault, cdl)
+    lvs_run: dict = {}
+    said = {c: run_check(c, run, gds, cdl, lvs_run) for c in (fault.owner,) + fault.clean}
+    others = "; ".join(f"{c}: {'CAUGHT' if said[c][0] else 'passes'}" for c in fault.clean)
+    caught, says = said[fault.owner]
+    why = re.search(fault.says, says)  # the summary shows the specific reason, not the first 300 characters
+    record(f"fault_{fault.name}", {"check": fault.owner, "caught": bool(caught and why),
+                                   "says": why[0] if why else says[:300], "others": others, "message": says})
+    assert caught, f"{fault.name} ({fault.why}): {fault.owner} did not catch it: {says}"
+    assert why, f"{fault.name}: {fault.owner} failed for another reason: {says}"
+    for c in fault.clean:
+        assert not said[c][0], f"{fault.name} belongs to {fault.owner}, but {c} caught it: {said[c][1]}"
 
 
-def test_removed_guard_ring_caught(cdl):
-    run, gds = build("no_guard_ring", cdl)
-    ok, why, _ = guard_ring.check(gds, "lc_core")
-    record("fault_no_guard_ring", {"check": "guard ring", "caught": not ok, "says": why})
-    assert not ok, why
+def test_patches_refuse_what_does_not_fit():
+    """A patch whose snippet or CDL value is gone (or doubled) fails loudly."""
+    with pytest.raises(ValueError, match="occurs 2 times"):
+        replace_once("a a", "a", "b", "x")
+    with pytest.raises(ValueError, match="MM1: the snippet to replace occurs 0 times"):
+        patch_cdl("MM1 d g s b nmos w=12u l=1u\n", [("MM1", "w", "10u", "15u")], "x.cdl")
+    with pytest.raises(ValueError, match="device MM9 is on 0 lines"):
+        patch_cdl("MM1 d g s b nmos w=12u l=1u\n", [("MM9", "w", "12u", "15u")], "x.cdl")
+    assert patch_cdl("MM1 d g s b nmos w=12u l=1u\n", [("MM1", "w", "12u", "15u")], "x.cdl") == \
+        "MM1 d g s b nmos w=15u l=1u\n"
 
 
 def test_missized_varactor_flags_tuning_row(need_kit):

@@ -1,4 +1,4 @@
-"""The one kit module: a missing kit is named nokit; corners are the three the brief asks."""
+"""The one kit module: a missing kit is named nokit; corners are the three the specification asks."""
 import pytest
 
 from orrery import kit
@@ -16,5 +16,8 @@ def test_corners():
         "ss": ("mos_ss", "cap_wcs", 125.0, 1.2),
         "ff": ("mos_ff", "cap_bcs", -40.0, 1.2),
     }
+    # each device corner with its metal corner: ss with the slow (hrhc), ff with the fast (lrlc)
+    assert {c: (k.rc_style, k.tm2_rsq) for c, k in kit.CORNERS.items()} == {
+        "tt": ("ngspice()", 0.011), "ss": ("ngspice(hrhc)", 0.015), "ff": ("ngspice(lrlc)", 0.007)}
     with pytest.raises(ValueError, match="unknown corner"):
         kit.corner("sf")

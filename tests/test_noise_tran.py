@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import CI, record
-from orrery import kit, noise_tran as nt
+from orrery import flow, kit, noise_tran as nt
 
 RUNS = CI / "noise_tran"
 # a representative source set (A^2/Hz); the design's own set is computed elsewhere
@@ -103,8 +103,7 @@ def test_played_psd_matches(flow_result):
     by_name = {phase_noise.tran_name(k): v for k, v in mean.items()}
     for s in srcs:  # each stands for its device's .noise PSD
         assert s.psd == pytest.approx(by_name[s.name], rel=1e-12)
-    checks = nt.source_psd_check(RUNS / "psd", flow_result.out / "extract" / "lc_core_extracted.spice",
-                                 "tt", srcs, seed=11)
+    checks = nt.source_psd_check(RUNS / "psd", flow.extracted(flow_result.out, "tt"), "tt", srcs, seed=11)
     record("noise_tran_played_psd", {c.name: c.error_db for c in checks})
     bad = nt.psd_failures(checks)
     assert not bad, f"played PSD off by more than {nt.PSD_TOL_DB} dB: {bad}"
@@ -119,8 +118,8 @@ def test_psd_gate_edges(db, fails):
 
 @pytest.fixture(scope="module")
 def dut(flow_result):
-    """The extracted core of CI's own flow run."""
-    return flow_result.out / "extract" / "lc_core_extracted.spice"
+    """The extracted (RC) core of CI's own flow run at tt."""
+    return flow.extracted(flow_result.out, "tt")
 
 
 def test_missized_source_caught(dut, monkeypatch):

@@ -1,13 +1,15 @@
 """Phase noise by the LTV method: the formula against the linear RLC result, the ISF's
 linearity and symmetry, the device-noise readout against the coil model's own 4kT Re(Y),
-and the FoM rows measured where the spec table says."""
+the FoM rows measured where the spec table says, and an RC view's wire resistors (their
+reading at the held nodes against the same core unsplit, a current divider and a noise
+transient that plays each resistor's own noise)."""
 import math
 
 import numpy as np
 import pytest
 
-from conftest import record
-from orrery import device_noise, isf, kit, ltv, netlist, phase_noise, spec
+from conftest import CI, record
+from orrery import device_noise, isf, kit, ltv, netlist, noise_tran, phase_noise, spec
 from orrery.inductor import Inductor2
 from orrery.tank import K_B
 
@@ -54,9 +56,21 @@ def test_periodic_resample_is_exact_for_band_limited_signals():
     assert np.allclose(ltv.periodic_resample(f(x16), K), f(X), atol=1e-12)
 
 
+def _tt(flow_result, view=None):
+    """(netlist, CorePn) of CI's flow at tt: the RC view ('extracted') where it oscillates, else
+    the C view ('extracted_c'); `view` names one."""
+    from orrery import flow
+    views = (view,) if view else ("extracted", "extracted_c")
+    for v in views:
+        pn = flow_result.pn if v == "extracted" else flow_result.pn_c
+        if "tt" in pn:
+            return flow.extracted(flow_result.out, "tt", v), pn["tt"]
+    raise AssertionError(f"no phase noise at tt in {views}: no extracted view oscillates")
+
+
 def test_isf_is_linear_in_the_kick(flow_result):
     """dphi(2q) = 2 dphi(q) within 5 % of the largest shift, every node (tt, extracted)."""
-    lin = flow_result.pn["tt"].isf.linearity
+    lin = _tt(flow_result)[1].isf.linearity
     assert set(lin) == set(isf.NODES)
     assert isf.linearity_failures(lin) == [], lin
 
@@ -71,7 +85,7 @@ def test_isf_shape_and_sense(flow_result):
     """The pair is symmetric: Gamma_outn(x) = Gamma_outp(x + pi); the tail sees 2 f0
     (period pi); a charge into outp at the rising crossing of outp - outn advances the phase
     (it speeds the rise); the differential ISF's rms is near an LC tank's 1/sqrt(2)."""
-    r = flow_result.pn["tt"].isf
+    r = _tt(flow_result)[1].isf
     g = r.gamma
     n = len(r.phases)
     peak = np.abs(g["outp"]).max()
@@ -93,16 +107,19 @@ def _coil_y(ind: Inductor2, f: float) -> complex:
 
 def test_device_noise_readout_matches_the_coil_models_nyquist_noise(flow_result):
     """The .noise readout (densities squared, per device, 1 Ohm CCVS) against 4kT Re(Y) of the
-    coil computed here from the model's element values: same within 1 % at f0 and 2 f0."""
-    r = flow_result.pn["tt"]
-    dut = flow_result.out / "extract" / "lc_core_extracted.spice"
+    coil computed here from the model's element values: same within 1 % at f0 and 2 f0. In an
+    RC view the coil's tank end is a sub-node R_w of wire from the held outp: 4kT Re(Y) / |1 + R_w Y|^2."""
+    dut, r = _tt(flow_result)
     coil = netlist.subckt_devices(dut)["XL1"]
     v = netlist.spice_value
     ind = Inductor2(v(coil["w"]), v(coil["s"]), v(coil["d"]), int(coil["nr_r"]))
+    lb = coil["nets"][1]
+    r_w = device_noise.wire_resistance(dut, "outp", [lb])[0, 0] if lb != "outp" else 0.0
     src = next(s for s in r.noise.sources if s.name == "XL1 coil")
     T = kit.corner("tt").temp + 273.15
     for f in (r.isf.pilot.f0, 2 * r.isf.pilot.f0):
-        want = 4 * K_B * T * _coil_y(ind, f).real
+        Y = _coil_y(ind, f)
+        want = 4 * K_B * T * Y.real / abs(1 + r_w * Y) ** 2
         got = src.at(f)
         assert np.allclose(got, want, rtol=0.01), (f, got.mean(), want)
 
@@ -125,12 +142,16 @@ def test_fom_rows_measured_where_the_spec_says(flow_result):
     record("phase_noise", {c: {k: v for k, v in r.figures().items()} for c, r in flow_result.pn.items()})
 
 
-@pytest.mark.parametrize("error, scale, fails", [
-    (0.99, 10.0, False), (-0.99, 10.0, False), (1.01, 10.0, True), (-1.01, 10.0, True),
-    (0.0, 10.49, False), (0.0, 9.51, False), (0.0, 10.51, True), (0.0, 9.49, True),
-    (float("nan"), 10.0, True)])
-def test_cross_check_gate_edges(error, scale, fails):
+@pytest.mark.parametrize("error, scale, wires, fails", [
+    (0.99, 10.0, None, False), (-0.99, 10.0, None, False), (1.01, 10.0, None, True), (-1.01, 10.0, None, True),
+    (0.0, 10.49, None, False), (0.0, 9.51, None, False), (0.0, 10.51, None, True), (0.0, 9.49, None, True),
+    (float("nan"), 10.0, None, True),
+    (0.0, 10.0, 0.99, False), (0.0, 10.0, -0.99, False), (0.0, 10.0, 1.01, True), (0.0, 10.0, -1.01, True),
+    (0.0, 10.0, float("nan"), True)])
+def test_cross_check_gate_edges(error, scale, wires, fails):
     x = {"error_db": error, "scale_db": scale, "L_ltv": -110.0, "L_tran": -110.0 + error}
+    if wires is not None:
+        x |= {"wires_error_db": wires, "L_ltv_wires": -110.0, "L_tran_wires": -110.0 + wires}
     assert bool(phase_noise.cross_failures(x)) is fails
 
 
@@ -162,9 +183,7 @@ def test_planted_ltv_faults_fail_the_cross_check(pn_cross, flow_result, fault):
 def test_ltv_figures_are_reproducible(flow_result):
     """A second pilot run and a second frozen-bias run give bit-identical inputs, so the
     same figures (the kicked runs are the same decks again: deterministic by construction)."""
-    from conftest import CI
-    r = flow_result.pn["tt"]
-    dut = flow_result.out / "extract" / "lc_core_extracted.spice"
+    dut, r = _tt(flow_result)
     p = isf.pilot(CI / "pn_rerun" / "pilot", dut, kit.corner("tt"), phase_noise.FROZEN_POINTS)
     assert (p.f0, p.amp, p.power) == (r.isf.pilot.f0, r.isf.pilot.amp, r.isf.pilot.power)
     assert all(np.array_equal(p.period[n], r.isf.pilot.period[n]) for n in isf.NODES)
@@ -182,7 +201,7 @@ def test_varactor_noise_matches_the_tank_benchs_varactor(flow_result, tank_tt):
     at 1.2 V, 20 GHz, vtune 1.2 V). Catches a sign or a factor in the Twiss readout."""
     tk, _ = tank_tt
     var = next(v for v in tk["varactor"] if v["vtune_V"] == kit.VDD)
-    r = flow_result.pn["tt"]
+    r = _tt(flow_result)[1]
     a = next(s for s in r.noise.sources if s.name.endswith("varactor (outp)"))
     b = next(s for s in r.noise.sources if s.name.endswith("varactor (outn)"))
     f = 20e9
@@ -191,3 +210,276 @@ def test_varactor_noise_matches_the_tank_benchs_varactor(flow_result, tank_tt):
     g_d = (a.at(f)[0] * (1 - ratio[0]) ** 2 + b.at(f)[0]) / (4 * kT4)
     assert abs(r.isf.pilot.period["outp"][0] - r.isf.pilot.period["outn"][0]) < 0.01
     assert g_d == pytest.approx(var["G_S"], rel=0.05)
+
+
+# --- an RC view: devices on sub-nodes, wire resistors --------------------------------------
+def test_ltv_takes_a_complex_weights_sideband():
+    """A weight with a phase: the band above n f0 converts through a_{-n} of Gamma H, the band
+    below through its conjugate. H = e^{-jx} at n = 1 converts both (|a_{-1}| = 1); H = e^{+jx}
+    puts a_{+1} only, which the 2 f0 term of a real Gamma = cos x would pick up instead; a
+    constant phase changes nothing."""
+    def one(g):
+        return ltv.combine([ltv.Source("s", "s", lambda f: g, white=lambda f: np.ones(K))], 1e9, 1, [1e6]).by_source["s"]
+    ref = one(np.cos(X))
+    assert one(np.cos(X) * np.exp(0.7j)) == pytest.approx(ref, rel=1e-12)
+    assert one(np.exp(-1j * X) + 0j) == pytest.approx(4 * ref, rel=1e-12)   # |a_-1| = 1 against cos' 1/2
+    assert one(np.exp(1j * X)) == pytest.approx(0.0, abs=1e-12 * ref)
+
+
+def test_sub_nodes_belong_to_their_net():
+    assert [device_noise.net_of(n) for n in ("outp.t3", "outp.n12", "outp.xtrm1_lb", "vss.t19", "tail", "s1_sp_i")] \
+        == ["outp", "outp", "outp", "vss", "tail", "s1_sp_i"]
+    assert device_noise.net_of("outp.x3") == "outp.x3"   # no sub-node name: kept, and then no treatment fits
+
+
+def test_plain_resistors_noise_vectors_are_read():
+    """ngspice 45 names a plain R's vectors onoise_r.xdut.rw3 (total), ..._thermal, ..._1overf (no
+    model part after the instance, unlike a subcircuit device's): the total, once per resistor."""
+    cols = {"onoise_r.xdut.rw3": np.array([3.0]), "onoise_r.xdut.rw3_thermal": np.array([3.0]),
+            "onoise_r.xdut.rw3_1overf": np.array([0.0]), "onoise_r.xdut.rw31": np.array([1.0]),
+            "onoise_n.xdut.xm1.nsg13_lv_nmos": np.array([2.0]),
+            "onoise_n.xdut.xm1.nsg13_lv_nmos_idid": np.array([2.0]), "onoise_spectrum": np.array([9.0])}
+    assert device_noise.device_psd(cols) == {"RW3": 9.0, "RW31": 1.0, "XM1": 4.0}
+
+
+RC_VIEW = """.subckt lc_core vdd vss vtune iref outp outn
+XM1 tail.t1 outn.t6 outp.t0 vss.t1 sg13_lv_nmos w=12u l=0.13u ng=6 m=1
+XM3 tail.t7 iref.t2 vss.t19 vss.t22 sg13_lv_nmos w=36u l=0.5u ng=12 m=1
+XL1 vdd.xtrm1_la outp.xtrm1_lb vss inductor w=10u s=2.1u d=100u nr_r=1
+XC1 outp.t4 outn.t0 cap_cmim l=2.6u w=2.6u
+XC3 outp.xtrm0_g1 vtune.xtrm0_w outn.xtrm0_g2 vss sg13_hv_svaricap w=9.74u l=0.3u Nx=10
+Rw0 tail.t1 tail 0.3
+Rw1 vss.t19 vss 0.02
+Rw2 outp.t0 outp 1.5
+Rw3 outn.t6 outn 0.2
+Cw0 iref outp.n16 0.0001f
+.ends lc_core
+"""
+
+
+def test_an_rc_views_devices_are_read_as_their_nets(tmp_path):
+    """Devices on sub-nodes are read at their nets' held nodes; an nmos whose extracted drain is
+    its lower end (XM1 here, drain on tail) is read the way the C view reads it; Rw<k> are wire
+    resistors of their net; the wiring capacitors stay noiseless; a resistor joining two nets is
+    no wiring and has no treatment."""
+    dut = tmp_path / "rc.spice"
+    dut.write_text(RC_VIEW)
+    dc = {"outp": 1.2, "outn": 1.2, "tail": 0.42, "iref": 0.79, "vss": 0.0}
+    t = device_noise.treatments(dut, dc)
+    assert t["XM1"].reads == (("XM1 channel", "outp", {"outp": 1, "tail": -1}),
+                              ("XM1 gate", "outn", {"outn": 1, "tail": -1}))
+    assert t["XM3"].reads == (("XM3 channel", "tail", {"tail": 1}), ("XM3 gate", "iref", {"iref": 1}))
+    assert t["XL1"].reads == (("XL1 coil", "outp", {"outp": 1}),)
+    assert t["XC1"].reads == (("XC1 cmim", "outp", {"outp": 1, "outn": -1}),)
+    assert t["XC3"].kind == "twiss" and t["CW0"].kind == "noiseless"
+    assert {k: v.reads for k, v in t.items() if v.kind == "wire"} == {
+        "RW0": ("tail",), "RW1": ("vss",), "RW2": ("outp",), "RW3": ("outn",)}
+    # without the bias, the extracted orientation stands (the channel is the same current)
+    assert device_noise.treatments(dut)["XM1"].reads[0] == ("XM1 channel", "tail", {"tail": 1, "outp": -1})
+    # the pins: device terminals on sub-nodes of nets with wires (iref and vtune have none here)
+    assert device_noise.pins(dut) == [("XM1", 0, "tail.t1"), ("XM1", 1, "outn.t6"), ("XM1", 2, "outp.t0"),
+                                      ("XM1", 3, "vss.t1"), ("XM3", 0, "tail.t7"), ("XM3", 2, "vss.t19"),
+                                      ("XM3", 3, "vss.t22"), ("XL1", 1, "outp.xtrm1_lb"), ("XC1", 0, "outp.t4"),
+                                      ("XC1", 1, "outn.t0"), ("XC3", 0, "outp.xtrm0_g1"), ("XC3", 2, "outn.xtrm0_g2")]
+    text = device_noise.pin_netlist(RC_VIEW, device_noise.pins(dut)[:2], "here")
+    assert "XM1 tail.t1_p0 outn.t6_p1 outp.t0 vss.t1 sg13_lv_nmos" in text
+    assert "Vpin_p1 outn.t6_p1 outn.t6 dc 0 ac 0\n.ends" in text
+    assert isf.missing_nodes(dut) == []
+    dut.write_text(RC_VIEW.replace("Cw0 iref", "Cw0 iref.n0"))
+    assert isf.missing_nodes(dut) == ["iref"]              # no bare iref: nothing to kick or hold
+    dut.write_text(RC_VIEW.replace("Rw0 tail.t1 tail", "Rw0 tail.t1 tail.n2"))
+    assert isf.missing_nodes(dut) == ["tail"]
+    dut.write_text(RC_VIEW.replace(".ends", "Rx outp.t0 outn 5\n.ends"))
+    with pytest.raises(device_noise.NoiseError, match="RX .5.: no noise treatment"):
+        device_noise.treatments(dut)
+
+
+def test_wire_resistance_between_pins(tmp_path):
+    """Two pins down one wire, outp - 2 ohm - outp.t1 - 3 ohm - outp.t2: R = [[2, 2], [2, 5]]
+    (ohm), and L D L^T of it: Rw1's noise on both pins alike, Rw2's on the far one. A pin no wire
+    of its net reaches, and wiring that does not reach the net's own node, are errors."""
+    dut = tmp_path / "w.spice"
+    text = ".subckt x outp\nRw1 outp outp.t1 2\nRw2 outp.t1 outp.t2 3\n.ends\n"
+    dut.write_text(text)
+    R = device_noise.wire_resistance(dut, "outp", ["outp.t1", "outp.t2"])
+    assert np.allclose(R, [[2, 2], [2, 5]], rtol=1e-9)
+    L, D = device_noise._ldl(R)
+    assert np.allclose(D, [2, 3]) and np.allclose(L, [[1, 0], [1, 1]])
+    with pytest.raises(device_noise.NoiseError, match="no wire of outp joins"):
+        device_noise.wire_resistance(dut, "outp", ["outp.t1", "outp.t9"])
+    dut.write_text(text.replace(".ends", "Rw3 outp.n7 outp.n8 1\n.ends"))
+    with pytest.raises(device_noise.NoiseError, match="reaches no wire to outp"):
+        device_noise.wire_resistance(dut, "outp", ["outp.t1"])
+
+
+def test_a_wire_weight_is_read_only_where_it_was_measured():
+    w = device_noise._harmonic_weight(20e9, np.arange(device_noise.PIN_HARMONICS + 1)[:, None] * np.ones((1, 4)))
+    assert w(1e4)[0] == 0 and w(1e8)[0] == 0 and w(40e9)[0] == 2
+    for f in (15e9, 41e9, (device_noise.PIN_HARMONICS + 1) * 20e9):
+        with pytest.raises(device_noise.NoiseError, match="measured at the baseband and at m f0 only"):
+            w(f)
+
+
+def test_wire_source_nodes():
+    w = phase_noise.WireSource("w_rw3", "outp.n3", "outp.t1", 1e-20)
+    assert "in_w_rw3 outp.n3 outp.t1" in noise_tran.sources_include([w])
+    for a in ("outp n3", "Outp.t1", "outp..t1"):
+        with pytest.raises(ValueError, match="no node"):
+            phase_noise.WireSource("w_rw3", a, "outp", 1e-20)
+
+
+# The flow's extracted core with seven device pins moved onto sub-nodes of their nets (named as
+# an RC view names them), each behind one wire resistor Rw9<k> to the net's node: the coil's
+# tank end (outp), XM1's gate (outn: its noise reaches outp and tail through gm, not outn), the
+# tail and mirror drains, XM3's source (vss: it reaches tail and iref, not the tank), the
+# varactor's well (vtune: the tuning port's FM) and the other coil's supply end (vdd).
+CUTS = (("XL1", 1), ("XM1", 1), ("XM3", 0), ("XM4", 0), ("XM3", 2), ("XC3", 1), ("XL2", 0))
+R_LARGE = (0.5, 20.0, 2.0, 20.0, 2.0, 50.0, 0.2)   # ohm: the coil's series R is about 2 ohm
+R_SMALL = 1e-3
+WIRE_RUNS = CI / "pn_wires"
+
+
+def split(src, dst, rs):
+    lines = src.read_text().splitlines()
+    extra = []
+    for k, ((inst, pin), r) in enumerate(zip(CUTS, rs)):
+        i = next(j for j, ln in enumerate(lines) if ln.split()[:1] == [inst])
+        w = lines[i].split()
+        net, w[1 + pin] = w[1 + pin], f"{w[1 + pin]}.t9{k}"
+        lines[i] = " ".join(w)
+        extra.append(f"Rw9{k} {net}.t9{k} {net} {r:g}")
+    end = next(j for j, ln in enumerate(lines) if ln.lower().startswith(".ends"))
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(lines[:end] + extra + lines[end:]) + "\n")
+    return dst
+
+
+@pytest.fixture(scope="module")
+def split_pn(flow_result):
+    """{'small' | 'large': (netlist, CorePn)} at tt of the flow's C view split, measured as the
+    flow measures its core."""
+    dut = _tt(flow_result, "extracted_c")[0]
+    out = {}
+    for name, rs in (("small", (R_SMALL,) * len(CUTS)), ("large", R_LARGE)):
+        d = split(dut, WIRE_RUNS / f"{name}.spice", rs)
+        out[name] = (d, phase_noise.measure_core(WIRE_RUNS / name, d, "tt"))
+    return out
+
+
+def _L_white(pn, df=1e6):
+    return float(np.interp(math.log10(df), np.log10(pn.offsets), pn.L_white))
+
+
+def test_small_wires_change_nothing(flow_result, split_pn):
+    """1 mOhm wires: L(1 MHz) within 0.02 dB of the unsplit core (measured 0.002 dB), every wire
+    group read (a share of its own), and all of them together under 1e-3 of S_phi; the pin model
+    matches the held nodes' .noise reads within PIN_TOL (it raises otherwise)."""
+    base = _tt(flow_result, "extracted_c")[1].pn
+    core = split_pn["small"][1]
+    assert core.pn.at(1e6) == pytest.approx(base.at(1e6), abs=0.02)
+    wires = {d: v for d, v in core.pn.by_device.items() if d.startswith("Rw ")}
+    assert set(wires) == {f"Rw {n}" for n in ("outp", "outn", "tail", "iref", "vss", "vtune", "vdd")}
+    assert 0 < sum(wires.values()) < 1e-3, wires
+    assert set(core.noise.wire_check) == {n[3:] for n in wires}
+
+
+def _mean_abs(src, node, f):
+    return float(np.mean(np.abs(src.weights[node](f))))
+
+
+def test_large_wires_add_white_phase_noise_where_they_reach(flow_result, split_pn):
+    """Large wires cost tank loss and add noise: the 1/f^2 part at 1 MHz rises (measured +1.4 dB);
+    the wires' sources are in the per-source shares, and each enters where its pin's device leads:
+    XM1's gate wire (outn) into outp and tail through gm, XM3's source wire (vss) into tail."""
+    base = _tt(flow_result, "extracted_c")[1].pn
+    core = split_pn["large"][1]
+    pn = core.pn
+    record("pn_wires_split", {"L_1mhz": pn.at(1e6), "L_white_1mhz": _L_white(pn), "L_1mhz_unsplit": base.at(1e6),
+                              "L_white_1mhz_unsplit": _L_white(base), "amp_v": core.isf.pilot.amp,
+                              "shares": {k: v for k, v in pn.by_device.items() if k.startswith("Rw ")},
+                              "wire_check": core.noise.wire_check})
+    assert _L_white(pn) > _L_white(base) + 0.5
+    share = {k: v for k, v in pn.by_device.items() if k.startswith("Rw ")}
+    assert 0.05 < sum(share.values()) < 0.4, share
+    src = {s.name: s for s in core.noise.sources if s.device.startswith("Rw ")}
+    gate, source = src["Rw outn (outn.t91)"], src["Rw vss (vss.t94)"]
+    assert _mean_abs(gate, "outp", 1e6) > 5 * _mean_abs(gate, "outn", 1e6)
+    assert _mean_abs(gate, "tail", 1e6) > 5 * _mean_abs(gate, "outn", 1e6)
+    assert _mean_abs(source, "tail", 1e6) > 1e3 * max(_mean_abs(source, "outp", 1e6), _mean_abs(source, "outn", 1e6))
+
+
+def test_wire_and_coil_read_as_the_current_divider(split_pn):
+    """Coil XL1 behind R = 0.5 ohm from the held outp: the wire's noise voltage (4kT R) drives
+    R + Z_coil into outp, weight -1/(R + Z); the coil's own 4kT Re(Y) reaches outp divided, / |1 + R Y|^2
+    (Y of the coil model, computed here): within 1 % at f0 and 2 f0, at every frozen point."""
+    dut, core = split_pn["large"]
+    c = netlist.subckt_devices(dut)["XL1"]
+    v = netlist.spice_value
+    ind = Inductor2(v(c["w"]), v(c["s"]), v(c["d"]), int(c["nr_r"]))
+    R = R_LARGE[0]
+    kT4 = 4 * K_B * (kit.corner("tt").temp + 273.15)
+    wire = [s for s in core.noise.sources if s.device == "Rw outp"]
+    coil = next(s for s in core.noise.sources if s.name == "XL1 coil")
+    assert [s.name for s in wire] == ["Rw outp (outp.t90)"]
+    assert np.allclose(wire[0].S, kT4 * R, rtol=1e-9)
+    for f in (core.isf.pilot.f0, 2 * core.isf.pilot.f0):
+        Y = _coil_y(ind, f)
+        assert np.allclose(wire[0].weights["outp"](f), -1 / (R + 1 / Y), rtol=0.01), f
+        assert np.allclose(coil.at(f), kT4 * Y.real / abs(1 + R * Y) ** 2, rtol=0.01), f
+
+
+def _own_node_only(dut, pin_list, Y, dY, psd, npts, f0, temp_c, run_dir):
+    """Planted fault: each wire group as the frozen-bias .noise reads it at its own net's held node
+    alone, a supply net's at outp (the reading a wire 'of outp' seems to call for)."""
+    groups = {}
+    for inst, t in device_noise.treatments(dut).items():
+        if t.kind == "wire":
+            groups.setdefault(t.reads[0], []).append(inst)
+    out = []
+    for g, insts in groups.items():
+        n = g if g in isf.NODES else "outp"
+        S = sum(np.array([psd[k, n][i] for k in range(npts)]) for i in insts)
+        out.append(device_noise.NoiseSource(f"Rw {g} ({n})", f"Rw {g}", {n: 1.0}, device_noise._freqs(), S))
+    return out, {}
+
+
+@pytest.mark.parametrize("fault", [None, "no_conversion", "own_node"])
+def test_wires_alone_against_the_noise_transient(split_pn, monkeypatch, fault):
+    """Each wire resistor's own 4kT/R (x WIRE_SCALE) played across it in a fixed-seed noise
+    transient, nothing else: its L(1 MHz) against the LTV of the wire groups, within the
+    cross-check's 1 dB. Planted faults that must fail it: the pins' Y without the v dC/dt term
+    (the frozen-bias AC alone), and each group's .noise read at its own net's node alone."""
+    dut, core = split_pn["large"]
+    run = _wires_transient(dut)
+    if fault == "no_conversion":
+        monkeypatch.setattr(device_noise, "conversion", lambda dY, f0: np.zeros_like(dY))
+    elif fault == "own_node":
+        monkeypatch.setattr(device_noise, "wire_sources", _own_node_only)
+    if fault:
+        core = phase_noise.CorePn("tt", core.isf, device_noise.measure(WIRE_RUNS / f"noise_{fault}", dut, "tt",
+                                                                       core.isf.pilot), core.pn)
+    L = phase_noise.ltv_stationary(core.isf, [], wires=phase_noise.wire_ltv_sources(core)).L[0] \
+        + 10 * math.log10(phase_noise.WIRE_SCALE)
+    x = {"error_db": 0.0, "scale_db": 10.0, "L_ltv": 0.0, "L_tran": 0.0,
+         "L_tran_wires": run.L_1mhz, "L_ltv_wires": L, "wires_error_db": run.L_1mhz - L}
+    says = phase_noise.cross_failures(x)
+    if fault is None:
+        record("pn_wires_tran", x | {"tilt": run.tilt, "cpu_tran_s": run.cpu_s})
+        assert says == [], x
+        assert abs(run.tilt) < 0.2
+    else:
+        record(f"fault_pn_wires_{fault}", {"check": "wires alone: LTV vs noise transient", "caught": bool(says),
+                                           "says": "; ".join(says)})
+        assert says
+
+
+_WIRES_RUN: dict = {}
+
+
+def _wires_transient(dut):
+    """The wires-only noise transient of the large split, run once for the three cases."""
+    if dut not in _WIRES_RUN:
+        _WIRES_RUN[dut] = noise_tran.simulate(WIRE_RUNS / "tran_wires", dut, "tt",
+                                              phase_noise.wire_transient_sources(dut, "tt"), noise_tran.CYCLES,
+                                              phase_noise.TRAN_SEED, phase_noise.WIRE_SCALE)
+    return _WIRES_RUN[dut]

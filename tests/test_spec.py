@@ -1,4 +1,4 @@
-"""The spec table loads, names every brief row, and the checker judges figures right."""
+"""The spec table loads, names every row of the specification, and the checker judges figures right."""
 import json
 import math
 from pathlib import Path
@@ -10,7 +10,15 @@ from orrery import spec
 CASES = Path(__file__).parent / "cases"
 
 
-def test_table_holds_every_brief_row():
+def _corner_tables(corners: dict) -> str:
+    return "".join(f"[corner.{c}]\n" + "".join(f"{k} = {json.dumps(v)}\n" for k, v in t.items())
+                   for c, t in corners.items())
+
+
+CORNER_TABLES = _corner_tables({c: vars(k) for c, k in spec.load().corners.items()})
+
+
+def test_table_holds_every_specification_row():
     s = spec.load()
     ids = {r.id for r in s.rows}
     assert {"tuning_range", "core_power", "core_fom", "quad_pn_gain", "ring_lock",
@@ -67,7 +75,8 @@ def test_gate_only_after_release():
 
 
 @pytest.mark.parametrize("text, needle", [
-    ("released = false\n[[row]]\nid = 'x'\n", "missing 'parameter'"),
+    ("released = false\n" + CORNER_TABLES + "[[row]]\nid = 'x'\n", "missing 'parameter'"),
+    ("released = false\n[[row]]\nid = 'x'\n", "no [corner.<name>] tables"),
     ("released = 'no'\n", "released"),
     ("released = false\n[[row\n", "not valid TOML"),
 ])
@@ -79,7 +88,7 @@ def test_bad_spec_names_file_and_field(tmp_path, text, needle):
     assert str(p) in str(e.value) and needle in str(e.value)
 
 
-def test_every_row_frozen_with_the_brief_beside_it():
+def test_every_row_frozen_with_its_figure_beside_it():
     s = spec.load()
     for r in s.rows:
         assert r.frozen, f"{r.id} not frozen"
@@ -101,8 +110,9 @@ def _write_row(tmp_path, **over):
     raw.update(over)
     body = "\n".join(f"{k} = {json.dumps(v)}" for k, v in raw.items() if v is not None)
     p = tmp_path / "row.toml"
-    p.write_text(f"released = false\n[[row]]\n{body}\n")
+    p.write_text(f"released = false\n{CORNER_TABLES}[[row]]\n{body}\n")
     return p
+
 
 
 @pytest.mark.parametrize("over, needle", [
@@ -126,3 +136,41 @@ def test_limit_moves_once_by_a_factor_of_2_at_most(tmp_path, over, needle):
         with pytest.raises(spec.SpecError, match=needle) as e:
             spec.load(p)
         assert str(p) in str(e.value)
+
+
+def test_corner_conditions_match_the_kit_module():
+    """What the benches are told to run (kit.CORNERS: device section, temperature, supply, RC
+    style and TopMetal2 sheet) is the specification's corner table."""
+    from orrery import kit
+
+    s = spec.load()
+    assert set(s.corners) == set(kit.CORNERS)
+    for c, want in s.corners.items():
+        k = kit.CORNERS[c]
+        assert (k.mos, k.temp, k.vdd, k.rc_style) == (want.mos, want.temp, want.vdd, want.rc_style), c
+        assert k.tm2_rsq == pytest.approx(want.tm2_sheet, rel=1e-9), c
+
+
+@pytest.mark.parametrize("edit, needle", [
+    (("tt", "temp", "hot"), "temp = 'hot' is not a float"),
+    (("tt", "rc", "x"), "keys"),
+    (("sf", None, None), "the kit module has no corner 'sf'"),
+])
+def test_bad_corner_table_names_it(tmp_path, edit, needle):
+    corners = {c: dict(vars(k)) for c, k in spec.load().corners.items()}
+    c, k, v = edit
+    if k is None:
+        corners[c] = dict(corners["tt"])
+    else:
+        corners[c][k] = v
+    p = tmp_path / "c.toml"
+    p.write_text("released = false\n" + _corner_tables(corners))
+    with pytest.raises(spec.SpecError, match=needle) as e:
+        spec.load(p)
+    assert str(p) in str(e.value)
+
+
+def test_row_corner_must_be_in_the_table(tmp_path):
+    p = _write_row(tmp_path, corners=["tt", "sf"])
+    with pytest.raises(spec.SpecError, match="corner 'sf' unknown"):
+        spec.load(p)

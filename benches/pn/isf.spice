@@ -16,6 +16,9 @@ set num_threads = 1
 * changed a small ISF value 5x: not used. (`option` takes effect only before the circuit
 * is loaded: after `source` ngspice keeps the default, by its Newton iteration count.)
 option reltol=1e-5
+* KLU: an extracted RC view's spread wire capacitors make Sparse 1.3's LU fill in (factoring
+* took 15x a C view's time); KLU's ordering runs it 2.4x faster, a C view as fast as before
+option klu
 source lc_core_tb.cir
 source isf_params.ngs
 source kit_fixups.ngs

@@ -11,6 +11,9 @@ set num_threads = 1
 * trapezoidal integration (the default): gear distorts the oscillator. `option` counts only
 * before the circuit is loaded (after `source`, the Newton iteration count stays the default's)
 option reltol=1e-5
+* KLU: an extracted RC view's spread wire capacitors make Sparse 1.3's LU fill in (factoring
+* took 15x a C view's time); KLU's ordering runs it 2.4x faster, a C view as fast as before
+option klu
 source pn_params.ngs
 source lc_core_tb.cir
 * kit-model workarounds for this netlist (see orrery/ngspice.py: kit_fixups)

@@ -16,6 +16,15 @@ transient; and the coupling switch cell (`coupling_switch`) designed together wi
 transistor-level dual and ring benches lock four cores at the ring's worst 2.5 % pattern at
 tt, ss and ff (the ring_lock row on the schematic view; reports/coupling.md).
 
+Sign-off of a layout (today `lc_core`) is the kit's DRC (full deck) and LVS, plus three checks
+of our own that close what the kit's decks let through: a guard-ring check, a metal
+connectivity check (every net one piece of metal, vias, contacts, poly and diffusion, the
+substrate not counted: the kit's LVS takes the substrate as a wire) and an exact
+device-parameter check (every drawn device equals its schematic to the grid: the kit's LVS
+allows 5 % on a coil and never compares a MOS's finger count). Extraction gives two views at
+each corner's paired RC corner: C only, and RC (wire resistance networks too), which is the
+specification's extracted view.
+
 ## Two commands
 
     make          # the main job
@@ -37,8 +46,9 @@ A missing kit is reported as `nokit` and fails.
 
 `make` netlists the schematic, builds the layout, runs DRC (kit deck, all rules and the
 extra rules; density off until a finished tile), LVS (kit deck, deep mode, against the
-xschem CDL), the guard-ring check and Magic extraction, then runs the benches at the three
-corners on both the schematic and the extracted netlist, and the extracted core's phase
+xschem CDL), the guard-ring, metal-connectivity and exact-parameter checks and Magic
+extraction at each corner's paired RC corner (C and RC views), then runs the benches at the
+three corners on the schematic and on both extracted views, and both extracted views' phase
 noise at the three corners (16 kick phases). It prints the sign-off results,
 the measured figures per corner, the spec table and the ONE unmet list, and rewrites
 `reports/lc_core.md` and `reports/lc_core_tuning.png`. Run folders land in `build/main/`
@@ -56,8 +66,11 @@ coupled-oscillator model against sympy, ngspice .op and behavioural transients, 
 benches against independent extractions, the hand analysis against an ngspice .noise of the
 same tank, the whole flow in `build/ci/` (with the phase noise at three corners), the
 phase-noise method against the linear RLC result, the coil and varactor models' Nyquist noise
-and a fixed-seed noise transient (about 11 of its 20 minutes on 2 cores), and the planted
-faults (each must be caught), then
+and a fixed-seed noise transient, the extraction's wire resistance against hand arithmetic
+(sheet x squares + via / cuts, at each RC corner's table), what the benches and the
+extraction ran against the specification's corner table, and the planted faults (each must
+be caught by the check that owns it, for its own reason, and by no check it is isolated from),
+then
 prints the sign-off, the hand analysis, the model-against-transient errors, the table and the
 unmet list.
 
@@ -70,14 +83,14 @@ unmet list.
 | `orrery/` (phase noise) | `isf.py` (ISF by charge kicks in .tran), `device_noise.py` (each device's noise at frozen bias along the cycle), `ltv.py` (the LTV sum), `noise_tran.py` (the fixed-seed noise transient and its phase-spectrum estimator), `wave.py` (raw files, zero crossings), `phase_noise.py` (per corner, the cross-check, `make pn`, reports/phase_noise.md) |
 | `orrery/` (hand analysis) | `tank.py` (kit benches: tank parts, passive tank, pair noise), `hand.py` (estimates, the design point, `reports/hand_analysis.md`) |
 | `orrery/` (coupling) | `switch.py` (the switch cell's 20 GHz two-port, its schemes and sweeps, the n-well junction stand-in), `coupled_cores.py` (transistor-level cores joined by switch cells: lock, tuning calibration, lock edge), `loaded_core.py` (a core loaded by its ring's switches in phase, for phase noise), `coupling.py` (tank candidates, the choice, `make coupling`, reports/coupling.md) |
-| `spec/orrery_spec.toml` | the specification table: every row of the brief |
+| `spec/orrery_spec.toml` | the specification table: every row, and each corner's conditions (device section, temperature, supply, paired RC corner) |
 | `design/core/` | xschem schematic of the core |
 | `design/coupling_switch/` | xschem schematic and symbol of the coupling switch cell |
 | `models/inductor.lib` | our lumped model of the kit's inductor2 PCell (the kit has none) |
 | `benches/` | ngspice benches (control scripts): the core (`core_*.spice`), the tank and its parts (`tank_*.spice`), the pair's noise (`pair_noise.spice`), the switch's Ron (`switch_ron.spice`); `benches/coupled/` the behavioural core of the model's transients; `benches/pn/` the phase-noise benches (kicks, frozen-bias noise, noise transient); `benches/switch/` the switch cell's two-port (.ac, transient Fourier, Ron) and its alternative schemes; `benches/coupling/` coupled transistor-level cores |
 | `layout/` | KLayout layout generator (SG13_dev PCells, klayout.db) |
-| `signoff/` | DRC, LVS, guard-ring check, Magic extraction |
-| `tests/` | pytest; `tests/cases/` inputs the project writes |
+| `signoff/` | one module per step: `drc.py`, `lvs.py` (kit decks), `guard_ring.py`, `connectivity.py` (metal connectivity, substrate not counted), `device_params.py` (exact device parameters against the CDL), `extract.py` + `magic_extract.tcl` (Magic extraction, C and RC views) |
+| `tests/` | pytest; `tests/cases/` inputs the project writes; `tests/faults/` the planted layout faults as patches (data) that `tests/test_faults.py` applies to copies |
 | `reports/` | the committed core report and pictures |
 
 ## Design of the core (today)
@@ -114,7 +127,7 @@ tt, ss and ff). All at schematic level; the layout is the next issue's.
   schematic (LVS would not match it); the layout replaces it with the drawn well.
 - Lock: a transistor-level dual core (the ring's worst case: one working link and one in-phase
   cell per core) locks up to 4.25 / 3.58 / 5.42 % tank mismatch (tt / ss / ff), 1.67 / 1.40 /
-  2.13 times the brief's 2.5 %; eq. 3.25 with the cell's conductance at the swing it carries at
+  2.13 times the specification's 2.5 %; eq. 3.25 with the cell's conductance at the swing it carries at
   the edge predicts 4.23 / 3.23 / 5.40 % (+0.6 / +10.8 / +0.2 %). A core counts as locked only
   while it keeps half its free amplitude: at ss a neighbour quenches it first.
 - The ring of four at the model's worst 2.5 % pattern locks in phase at tt, ss and ff (the
@@ -133,17 +146,50 @@ tt, ss and ff). All at schematic level; the layout is the next issue's.
   KLayout DRC flags. Every size is read from the xschem CDL.
 - LVS: the kit's `run_lvs.py --run_mode=deep`; its exit code is 0 whatever happens, so
   `signoff/lvs.py` reads the verdict from its log and the .lvsdb.
-- Extraction (`signoff/extract.py`): Magic with `ext2spice cthresh 0` on a copy of the GDS
-  from which the inductor2 and SVaricap cells are removed (Magic reads the coil as a wire
-  that shorts its ends, and turns the varactor into two spurious pmos); the two enter as
-  their models at the nets their pins touch. Magic's per-finger MOS devices are merged
-  back into one device per transistor (w total, ng fingers).
+- Extraction (`signoff/extract.py`): Magic with `ext2spice cthresh 0` on a flat copy of the
+  GDS from which the inductor2 and SVaricap cells are removed (Magic reads the coil as a wire
+  that shorts its ends, and turns the varactor into two spurious pmos); their pin boxes stay
+  as labelled metal, and the two enter as their models at the nodes their pins touch.
+  Magic's per-finger MOS devices are merged back into one device per transistor (w total,
+  ng fingers): the kit's model card asks the extractor for totals, and six 1-finger
+  instances of the pair gave 2 % lower f0 than one 6-finger device with the same areas.
+  - RC corners: the kit's Magic tech has one typical and four RC variants of its `ngspice`
+    style. tt takes the typical one, ss `ngspice(hrhc)` (high R, high C: the slow metal,
+    with the slow, hot devices), ff `ngspice(lrlc)`. The pairing is one table
+    (`kit.CORNERS`, held to the specification's `[corner.*]` tables); the coil model's
+    TopMetal2 sheet is read from the same variant (11 / 15 / 7 mOhm/sq; process spec 7.5 to
+    14.5), and vias are 9 / 20 / 5 ohm per cut (process spec RVIA typ 9, max 20).
+  - C view: one Magic run, coupling capacitance, no resistance.
+  - RC view: a second run with `extresist` (resistance networks per net in `<top>.res.ext`,
+    labels kept as nodes, so the coil and varactor attach where they are drawn). Its
+    capacitors are not Magic's: extresist moves coupling capacitance to the substrate and
+    ext2spice keeps the lumped net capacitance beside the spread one (double counted), so
+    the C view's capacitors are spread over each net's sub-nodes instead. The network is
+    reduced (nodes under 10 mOhm apart merged, wire nodes of up to 6 neighbours eliminated
+    by the star-mesh transform, exact at DC): 723 resistors became 55 on lc_core, the
+    port-to-device resistances moved at most 0.033 ohm and the tt transient 0.01 % in f0,
+    0.6 % in amplitude, at 9 s of CPU instead of about 150.
+  - Checked: Magic's wire and via resistance against hand arithmetic on a probe structure
+    at each RC corner (tests/test_extract_rc.py, within 10 %).
 - ngspice: the kit's sg13_hv_svaricap carries an n-well/substrate diode (`dsubw`,
   vj = 0.1 V) whose junction potential ngspice's default temperature law drives below zero
   above about 50 degC, which stops the transient at its first point. `orrery/ngspice.py`
   sets `tlevc=1` on that diode (by `altermod` after each reset, in `kit_fixups.ngs`); the
   diode hangs off the vtune node, outside the tank, and the figures at 27 degC do not move.
-- Every Python package named in the brief that the project imports (numpy, scipy, sympy,
+- Metal connectivity (`signoff/connectivity.py`): our own klayout.db extraction of the GDS
+  (metals, vias, contacts, poly, diffusion; no wells, no substrate; a coil's body is not a
+  wire) against the kit LVS's net and device membership: every net's device terminals and
+  pin label must fall in one piece, and the guard ring and every contacted substrate tap
+  in the substrate net's piece. It names the split net and what sits on each piece.
+- Exact device parameters (`signoff/device_params.py`): each device the kit's LVS pairs
+  with a schematic device, its drawn parameters (the kit deck's measured w, l, coil w, s,
+  d, nr_r, cmim w, l, varactor w, l, Nx) and a MOS's finger count equal the CDL's to half a
+  nanometre; an unpaired device on either side fails.
+- Planted faults are patches a test applies to a copy: of the layout generator (a cut
+  track, a bridge, a slot, a gap in the ring, the ring's metal strap to vss replaced by a
+  local tap) or of the CDL the layout is drawn from (a size changed in the layout only);
+  each is signed off against the original CDL (tests/faults/layout_patches.py).
+- Every Python package named in the specification's stack that the project imports (numpy, scipy, sympy,
   matplotlib, pytest, klayout) is served by PyPI; no substitute was needed. pandas is not
   imported.
 
@@ -212,4 +258,4 @@ Figures from `make` at this commit (reports/coupled_model.md, reports/hand_analy
   untrimmed the penalty is 1.37 dB (gain 4.65 dB), so the 5.2 dB row needs the trim, whose
   residual spread must stay under 1.97 %. The DC Ron sizing there is superseded by the
   measured co-design above.
-- Every spec row is frozen at the brief's figure, with the estimate beside it.
+- Every spec row is frozen at the specification's figure, with the estimate beside it.
