@@ -27,6 +27,7 @@ TOP = "lc_core"
 # the views the benches measure: the schematic, the extracted RC view (wire R and C at each
 # corner's paired RC corner: the spec's `extracted`) and the C-only view of the same extraction
 VIEWS = ("schematic", "extracted", "extracted_c")
+CI_C_VIEW_PN = ("tt",)  # CI's short form of the C-only view's phase noise (make: every corner)
 
 
 def extracted(out: Path, corner: str, view: str = "extracted") -> Path:
@@ -54,7 +55,10 @@ class Result:
     size_um: tuple = ()
 
 
-def run(out: Path = kit.BUILD / "main", write_report: bool = True) -> Result:
+def run(out: Path = kit.BUILD / "main", write_report: bool = True,
+        c_view_pn: tuple[str, ...] = tuple(kit.CORNERS)) -> Result:
+    """c_view_pn: the corners at which the C-only view's phase noise is measured too (for what
+    the wire resistance costs in FoM); CI's short form measures tt alone (CI_C_VIEW_PN)."""
     out = Path(out)
     res = Result(out)
     if out.exists():  # every run starts from nothing: no stale result can survive a failure
@@ -125,13 +129,14 @@ def run(out: Path = kit.BUILD / "main", write_report: bool = True) -> Result:
     step("benches")
     # phase noise (LTV: ISF by kicks, device noise at frozen bias) of both extracted views, at
     # the corners where the view oscillates; a dead corner has no phase noise to measure
-    for v, store, root in (("extracted", res.pn, "pn"), ("extracted_c", res.pn_c, "pn_c")):
-        live = tuple(c for c in kit.CORNERS if "dead" not in res.meas[v][c])
+    for v, store, root, want in (("extracted", res.pn, "pn", tuple(kit.CORNERS)),
+                                 ("extracted_c", res.pn_c, "pn_c", c_view_pn)):
+        live = tuple(c for c in want if "dead" not in res.meas[v][c])
         store.update(phase_noise.measure_corners(out / root, duts[v], live) if live else {})
         for c, r in store.items():
             f = r.figures()
             res.meas[v][c].update({k: f[k] for k in phase_noise.FLOW_KEYS})
-        for c in set(kit.CORNERS) - set(live):
+        for c in set(want) - set(live):   # measured, and dead: no phase noise
             res.meas[v][c].update({k: float("nan") for k in phase_noise.FLOW_KEYS})
     step("phase noise")
     for c in kit.CORNERS:

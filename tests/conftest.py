@@ -25,7 +25,7 @@ def need_kit():
 def flow_result(need_kit):
     """The whole main job, once, in build/ci (the committed report is not touched)."""
     from orrery import flow
-    return flow.run(CI / "main", write_report=False)
+    return flow.run(CI / "main", write_report=False, c_view_pn=flow.CI_C_VIEW_PN)
 
 
 @pytest.fixture(scope="module")

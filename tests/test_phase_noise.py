@@ -312,6 +312,31 @@ def test_wire_resistance_between_pins(tmp_path):
         device_noise.wire_resistance(dut, "outp", ["outp.t1"])
 
 
+@pytest.mark.parametrize("off, fails", [(0.049, False), (-0.049, False), (0.051, True), (-0.051, True)])
+def test_pin_model_gate_edges(tmp_path, off, fails):
+    """The pin model's quasi-static PSD at a held node against the group's .noise read: PIN_TOL
+    each way. One wire (2 ohm) to one cmim plate; its Y is made up, the model 1 + off of the read."""
+    dut = tmp_path / "p.spice"
+    dut.write_text(".subckt x outp outn\nXC1 outp.t1 outn cap_cmim w=2u l=2u\nRw1 outp outp.t1 2\n.ends\n")
+    pins = device_noise.pins(dut)
+    assert pins == [("XC1", 0, "outp.t1")]
+    npts, f0, T = 8, 20e9, 27.0
+    fm = len(device_noise.pin_freqs(f0))
+    y = (1e-3 + 2e-3j) * np.ones((fm, npts))
+    Y = {(0, n): (y if n == "outn" else np.zeros_like(y)) for n in isf.NODES}
+    dY = {k: np.zeros_like(v) for k, v in Y.items()}
+    S = 4 * K_B * (T + 273.15) * 2 * abs(y[0, 0]) ** 2 / (1 + off)   # the model reads 1 + off of it
+    psd = {(k, n): {"RW1": np.full(len(device_noise._freqs()), S if n == "outn" else 0.0)}
+           for k in range(npts) for n in isf.NODES}
+    if fails:
+        with pytest.raises(device_noise.NoiseError, match="as its pins see it"):
+            device_noise.wire_sources(dut, pins, Y, dY, psd, npts, f0, T, "here")
+    else:
+        src, worst = device_noise.wire_sources(dut, pins, Y, dY, psd, npts, f0, T, "here")
+        assert [s.name for s in src] == ["Rw outp (outp.t1)"]
+        assert worst["outp"] == pytest.approx(abs(off), rel=1e-6)
+
+
 def test_a_wire_weight_is_read_only_where_it_was_measured():
     w = device_noise._harmonic_weight(20e9, np.arange(device_noise.PIN_HARMONICS + 1)[:, None] * np.ones((1, 4)))
     assert w(1e4)[0] == 0 and w(1e8)[0] == 0 and w(40e9)[0] == 2
@@ -443,14 +468,22 @@ def _own_node_only(dut, pin_list, Y, dY, psd, npts, f0, temp_c, run_dir):
     return out, {}
 
 
+@pytest.fixture(scope="module")
+def wires_run(split_pn):
+    """The wires-only noise transient of the large split (one run for the three cases below)."""
+    dut = split_pn["large"][0]
+    return noise_tran.simulate(WIRE_RUNS / "tran_wires", dut, "tt", phase_noise.wire_transient_sources(dut, "tt"),
+                               noise_tran.CYCLES, phase_noise.TRAN_SEED, phase_noise.WIRE_SCALE)
+
+
 @pytest.mark.parametrize("fault", [None, "no_conversion", "own_node"])
-def test_wires_alone_against_the_noise_transient(split_pn, monkeypatch, fault):
+def test_wires_alone_against_the_noise_transient(split_pn, wires_run, monkeypatch, fault):
     """Each wire resistor's own 4kT/R (x WIRE_SCALE) played across it in a fixed-seed noise
     transient, nothing else: its L(1 MHz) against the LTV of the wire groups, within the
     cross-check's 1 dB. Planted faults that must fail it: the pins' Y without the v dC/dt term
     (the frozen-bias AC alone), and each group's .noise read at its own net's node alone."""
     dut, core = split_pn["large"]
-    run = _wires_transient(dut)
+    run = wires_run
     if fault == "no_conversion":
         monkeypatch.setattr(device_noise, "conversion", lambda dY, f0: np.zeros_like(dY))
     elif fault == "own_node":
@@ -472,14 +505,3 @@ def test_wires_alone_against_the_noise_transient(split_pn, monkeypatch, fault):
                                            "says": "; ".join(says)})
         assert says
 
-
-_WIRES_RUN: dict = {}
-
-
-def _wires_transient(dut):
-    """The wires-only noise transient of the large split, run once for the three cases."""
-    if dut not in _WIRES_RUN:
-        _WIRES_RUN[dut] = noise_tran.simulate(WIRE_RUNS / "tran_wires", dut, "tt",
-                                              phase_noise.wire_transient_sources(dut, "tt"), noise_tran.CYCLES,
-                                              phase_noise.TRAN_SEED, phase_noise.WIRE_SCALE)
-    return _WIRES_RUN[dut]

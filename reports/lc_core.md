@@ -53,9 +53,9 @@ What the wire resistance costs (RC view against the C-only view of the same extr
 
 | corner | f0 shift (GHz) | amplitude (V) | power (mW) | FoM (dB) |
 |---|---|---|---|---|
-| tt (ngspice()) | -0.205 | 1.136 -> 0.679 | -0.201 | +4.42 |
+| tt (ngspice()) | -0.205 | 1.136 -> 0.679 | -0.201 | +4.39 |
 | ss (ngspice(hrhc)) | - | 0.876 -> - | -0.377 | - | RC view does not oscillate
-| ff (ngspice(lrlc)) | -0.043 | 1.295 -> 0.996 | -0.083 | -2.20 |
+| ff (ngspice(lrlc)) | -0.043 | 1.295 -> 0.996 | -0.083 | -2.34 |
 
 Benches: benches/core_tran.spice (vtune 1.2 V) and benches/core_tune.spice (vtune 0 to 2.4 V
 in 0.4 V steps), 16 ns transient at 0.5 ps maximum step, measured over 10-16 ns.
@@ -65,13 +65,13 @@ VDD 1.2 V, Iref 250 uA (drawn from VDD and counted in the power).
 |---|---|---|---|---|---|---|---|---|---|
 | tt (mos_tt, cap_typ, 27 C) | schematic | 20.907 | 1.175 | 3.590 | 19.60 - 23.67 | 20.3 | - | - | - |
 | tt (mos_tt, cap_typ, 27 C, ngspice()) | extracted, C only | 19.746 | 1.136 | 3.594 | 18.63 - 22.05 | 17.1 | -104.1 | -184.5 | 547 |
-| tt (mos_tt, cap_typ, 27 C, ngspice()) | extracted, RC | 19.542 | 0.679 | 3.393 | 18.48 - 22.03 | 17.8 | -99.5 | -180.1 | 357 |
+| tt (mos_tt, cap_typ, 27 C, ngspice()) | extracted, RC | 19.542 | 0.679 | 3.393 | 18.48 - 22.03 | 17.8 | -99.6 | -180.1 | 360 |
 | ss (mos_ss, cap_wcs, 125 C) | schematic | 20.950 | 0.954 | 3.280 | 19.69 - 23.57 | 19.4 | - | - | - |
 | ss (mos_ss, cap_wcs, 125 C, ngspice(hrhc)) | extracted, C only | 19.639 | 0.876 | 3.262 | 18.59 - 21.79 | 16.0 | -102.6 | -183.3 | 102 |
 | ss (mos_ss, cap_wcs, 125 C, ngspice(hrhc)) | extracted, RC | - (does not oscillate) | - | 2.885 | - - - | - | - | - | - |
 | ff (mos_ff, cap_bcs, -40 C) | schematic | 20.779 | 1.325 | 3.694 | 19.42 - 23.69 | 21.3 | - | - | - |
 | ff (mos_ff, cap_bcs, -40 C, ngspice(lrlc)) | extracted, C only | 19.752 | 1.295 | 3.689 | 18.58 - 22.22 | 18.2 | -102.8 | -183.0 | 1939 |
-| ff (mos_ff, cap_bcs, -40 C, ngspice(lrlc)) | extracted, RC | 19.709 | 0.996 | 3.606 | 18.57 - 22.30 | 18.6 | -104.9 | -185.2 | 174 |
+| ff (mos_ff, cap_bcs, -40 C, ngspice(lrlc)) | extracted, RC | 19.709 | 0.996 | 3.606 | 18.57 - 22.30 | 18.6 | -105.0 | -185.4 | 180 |
 
 ![tuning curves](lc_core_tuning.png)
 
@@ -84,9 +84,9 @@ row                class                limit                  brief            
 ----------------------------------------------------------------------------------------------------------------------------------
 tuning_range       binding            >= 10 % >= 10 %, covers 19-21 GHz    17.77 [ 20.34]        - [     -]    18.63 [ 21.35]  unmet
 core_power         binding           <= 10 mW               <= 10 mW    3.393 [  3.59]        - [     -]    3.606 [ 3.694]  unmet
-core_fom           binding     <= -182 dBc/Hz         <= -182 dBc/Hz   -180.1 [     -]        - [     -]   -185.2 [     -]  unmet
-quad_pn_gain       binding          >= 5.2 dB              >= 5.2 dB        - [     -]        - [     -]        - [     -]  unmet
-ring_lock          binding  >= 4 cores locked             all 4 lock        - [     -]        - [     -]        - [     -]  unmet
+core_fom           binding     <= -182 dBc/Hz         <= -182 dBc/Hz   -180.1 [     -]        - [     -]   -185.4 [     -]  unmet
+quad_pn_gain       binding          >= 5.2 dB              >= 5.2 dB        - [     -]        - [     -]        - [     -]  not measured
+ring_lock          binding  >= 4 cores locked             all 4 lock        - [     -]        - [     -]        - [     -]  not measured
 mc_trim_penalty    binding          <= 0.8 dB              <= 0.8 dB        - [     -]                                      not measured
 core_fom_stretch   stretch     <= -188 dBc/Hz         <= -188 dBc/Hz   -180.1 [     -]                                      unmet
 quad_pn_stretch    stretch     <= -117 dBc/Hz         <= -117 dBc/Hz        - [     -]                                      not measured
@@ -96,8 +96,8 @@ UNMET LIST (8 rows; released = false; gates nothing until the first release)
   - tuning_range [binding] unmet: ss: the extracted view does not oscillate (core_tran at ss: no oscillation at vtune 1.2 V)
   - core_power [binding] unmet: ss: the extracted view does not oscillate (core_tran at ss: no oscillation at vtune 1.2 V)
   - core_fom [binding] unmet: tt: -180.1 dBc/Hz is not <= -182; ss: the extracted view does not oscillate (core_tran at ss: no oscillation at vtune 1.2 V)
-  - quad_pn_gain [binding] unmet: tt: not yet measured on the extracted view; ss: the extracted view does not oscillate (core_tran at ss: no oscillation at vtune 1.2 V); ff: not yet measured on the extracted view
-  - ring_lock [binding] unmet: tt: not yet measured on the extracted view; ss: the extracted view does not oscillate (core_tran at ss: no oscillation at vtune 1.2 V); ff: not yet measured on the extracted view
+  - quad_pn_gain [binding] not measured: not yet measured on the extracted view at any corner; bench: (quad-core phase-noise bench: later issue)
+  - ring_lock [binding] not measured: not yet measured on the extracted view at any corner; bench: benches/coupling/cores.spice: four transistor-level cores in a ring at the model's worst pattern (orrery/coupling.py; schematic view today, the extracted view comes with the layout)
   - mc_trim_penalty [binding] not measured: not yet measured on the extracted view at any corner; bench: (Monte Carlo with trim: later issue, make mc)
   - core_fom_stretch [stretch] unmet: tt: -180.1 dBc/Hz is not <= -188
   - quad_pn_stretch [stretch] not measured: not yet measured on the extracted view at any corner; bench: (quad-core phase-noise bench: later issue)
