@@ -84,8 +84,11 @@ def test_linearity_gate_edges(value, fails):
 def test_isf_shape_and_sense(flow_result):
     """The pair is symmetric: Gamma_outn(x) = Gamma_outp(x + pi); the tail sees 2 f0
     (period pi); a charge into outp at the rising crossing of outp - outn advances the phase
-    (it speeds the rise); the differential ISF's rms is near an LC tank's 1/sqrt(2)."""
-    r = _tt(flow_result)[1].isf
+    (it speeds the rise); the differential ISF's rms is near an LC tank's 1/sqrt(2).
+    On the C view, whose nets are single nodes, so the circuit's symmetry holds: in the RC view
+    the tail is a resistive network whose named node sits off the pair's axis (the tail ISF's
+    half-period mismatch was 13 % of its peak there at tt, 12-10 of main)."""
+    r = _tt(flow_result, "extracted_c")[1].isf
     g = r.gamma
     n = len(r.phases)
     peak = np.abs(g["outp"]).max()
