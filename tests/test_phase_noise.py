@@ -87,7 +87,7 @@ def test_isf_shape_and_sense(flow_result):
     (it speeds the rise); the differential ISF's rms is near an LC tank's 1/sqrt(2).
     On the C view, whose nets are single nodes, so the circuit's symmetry holds: in the RC view
     the tail is a resistive network whose named node sits off the pair's axis (the tail ISF's
-    half-period mismatch was 13 % of its peak there at tt, 12-10 of main)."""
+    half-period mismatch was 13 % of its peak there at tt)."""
     r = _tt(flow_result, "extracted_c")[1].isf
     g = r.gamma
     n = len(r.phases)
