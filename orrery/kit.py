@@ -73,6 +73,13 @@ def kit_python() -> str:
 def tool_env(run_dir: Path | None = None) -> dict[str, str]:
     """Environment for every kit tool: PDK set here (the machine default is sky130A)."""
     env = dict(os.environ)
+    home = env.get("HOME", "")
+    if not (home and os.path.isdir(home) and os.access(home, os.W_OK)):
+        # xschem, KLayout and Magic write their dot-folders under HOME and fail without one
+        # (CI may run with HOME unset or pointing at nothing): a private one under build/
+        home = str(REPO / "build" / "home")
+        os.makedirs(home, exist_ok=True)
+    env["HOME"] = home
     env["PDK_ROOT"] = str(pdk_root())
     env["PDK"] = PDK
     env["KLAYOUT_PATH"] = str(klayout_path())
