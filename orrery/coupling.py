@@ -225,14 +225,18 @@ EDGE_ROUNDS = 3               # k-section rounds: (0.045)/(workers+1)^3 = 0.17 %
 MODEL_TOL = 0.15              # the issue's: dual-core lock range from transient against the model
 
 
-def switch_point(root: Path, cell: Path, corner: str, w_um: float) -> dict:
-    """The cell's 20 GHz figures (on) at the chosen W: small signal and at the lock edge's swing."""
-    from concurrent.futures import ThreadPoolExecutor as Pool
-    with Pool(max_workers=2) as pool:
-        f = switch.measure(switch.Point(switch.CELL, corner, w_um, large_tran=True), Path(root), cell, pool)
+def switch_point(root: Path, cell: Path, corner: str, w_um: float, cal: cc.Calibration) -> dict:
+    """The cell's 20 GHz figures (on) at the chosen W: small signal and at the lock edge's swing,
+    each port at the corner's own single-ended swing (half the calibrated core's differential
+    amplitude at vtune = VDD: 0.43 V at ss against 0.55 V at tt, and Gs at the edge rises with a
+    smaller swing)."""
+    swing = round(cal.amp_at(kit.VDD) / 2, 3)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        f = switch.measure(switch.Point(switch.CELL, corner, w_um, swing_v=swing, large_tran=True),
+                           Path(root), cell, pool)
     on = f.ac["on"]
     edge = f.large.get("edge", {}).get("on", {})
-    return {"gs_mS": on["gs_mS"], "bs_mS": on["bs_mS"], "gcm_mS": on["gcm_mS"], "bcm_mS": on["bcm_mS"],
+    return {"swing_v": swing, "gs_mS": on["gs_mS"], "bs_mS": on["bs_mS"], "gcm_mS": on["gcm_mS"], "bcm_mS": on["bcm_mS"],
             "ccm_fF": on["ccm_fF"], "gs_edge_mS": edge.get("gs_mS", math.nan),
             "bs_edge_mS": edge.get("bs_mS", math.nan), "junction_v": f.margin_V,
             "ron_w_kohm_um": f.ron["w_kohm_um"]}
@@ -297,15 +301,23 @@ def short_form(root: Path, Q: float, corners=tuple(kit.CORNERS), workers: int = 
     L = core_coil(core).inductance()
     w = drawn_w(cell)
     out = {"w_um": w, "Q": Q, "spread": SPREAD, "corners": {}}
-    cals = {}
-    for c in corners:
-        sp = switch_point(root / "switch", cell, c, w)
-        cals[c] = cc.calibrate(root / f"cal_{c}", core, sw, c, RING_CELLS, workers=workers)
-        out["corners"][c] = corner_point(root, core, sw, c, Q, L, sp, workers, cal=cals[c])
-    if "tt" in corners:
-        p = out["corners"]["tt"]
-        out["just_past"] = {f"{k:g}": ring_case(root, core, sw, "tt", Q, p["r"], p["beta"], spread=k * p["edge"],
-                                               cal=cals["tt"], workers=workers) for k in JUST_PAST}
+
+    def at(c):
+        cal = cc.calibrate(root / f"cal_{c}", core, sw, c, RING_CELLS, workers=workers)
+        sp = switch_point(root / "switch", cell, c, w, cal)
+        return cal, corner_point(root, core, sw, c, Q, L, sp, workers, cal=cal)
+
+    # the corners side by side: each ends in a ring that is one ngspice run, which alone would
+    # leave the other core idle
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        done = {c: f.result() for c, f in {c: pool.submit(at, c) for c in corners}.items()}
+        cals = {c: cal for c, (cal, _) in done.items()}
+        out["corners"] = {c: p for c, (_, p) in done.items()}
+        if "tt" in corners:
+            p = out["corners"]["tt"]
+            past = {f"{k:g}": pool.submit(ring_case, root, core, sw, "tt", Q, p["r"], p["beta"], spread=k * p["edge"],
+                                          cal=cals["tt"], workers=workers) for k in JUST_PAST}
+            out["just_past"] = {k: f.result() for k, f in past.items()}
     return out
 
 
@@ -364,10 +376,10 @@ def run(root: Path = kit.BUILD / "coupling", flow_dir: Path = kit.BUILD / "main"
                     for n, t in TANKS.items() if n != CHOSEN}
         tanks = {n: f.result() for n, f in f_tanks.items()}
         Q = tanks[CHOSEN]["tt_tank"]["Q"]
-        sps = {c: pool.submit(switch_point, root / "switch", cell, c, w) for c in kit.CORNERS}
-        sps = {c: f.result() for c, f in sps.items()}
         cals = {c: pool.submit(cc.calibrate, root / f"cal_{c}", core, sw, c, RING_CELLS) for c in kit.CORNERS}
         cals = {c: f.result() for c, f in cals.items()}
+        sps = {c: pool.submit(switch_point, root / "switch", cell, c, w, cals[c]) for c in kit.CORNERS}
+        sps = {c: f.result() for c, f in sps.items()}
         f_pts = {c: pool.submit(corner_point, root, core, sw, c, Q, L, sps[c], cal=cals[c]) for c in kit.CORNERS}
         f_w = {}
         for wx in W_SWEEP:
@@ -391,8 +403,9 @@ def run(root: Path = kit.BUILD / "coupling", flow_dir: Path = kit.BUILD / "main"
 
 def edge_point(root: Path, core: Path, cell: Path, sw: Path, w_um: float, Q: float, L: float) -> dict:
     """The dual core's lock edge at tt against the model, for one core and one switch size."""
-    sp = switch_point(Path(root) / "switch", cell, "tt", w_um)
-    return corner_point(root, core, sw, "tt", Q, L, sp, ring=False)
+    cal = cc.calibrate(Path(root) / "cal_tt", core, sw, "tt", RING_CELLS)
+    sp = switch_point(Path(root) / "switch", cell, "tt", w_um, cal)
+    return corner_point(root, core, sw, "tt", Q, L, sp, ring=False, cal=cal)
 
 
 def extraction_c(flow_dir: Path, L: float) -> dict:
@@ -582,7 +595,7 @@ def report(res: dict) -> str:
     lines += ["", "Criteria:", ""] + [f"- {k}: **{_ok(b)}**" for k, b in ch["checks"].items()]
     lines += ["", "The margin is the largest mismatch seen locked over 2.5 %; the model column is eq. 3.25 "
               "(df/f0 = w L Gs) with the cell's series conductance at the swing it carries at the lock edge "
-              "(0.8 V across it), the small-signal one beside it. Loading is the ring-loaded core's phase-noise "
+              "(each port at the corner's own core swing, the cores 91 deg apart), the small-signal one beside it. Loading is the ring-loaded core's phase-noise "
               "penalty over the bare core without the switch channels' noise (it cancels in the quad), the "
               "worst of its tank-noise 1/f^2 part, its whole white part and L(1 MHz) (the 1/f^3 part improves, "
               "see below, and is not banked); quad gain = 6.02 dB - loading "

@@ -215,7 +215,7 @@ def pn_summary(ci_dir: Path) -> list[str]:
                    + ", ".join(f"{d} {v * 100:.0f} %" for d, v in top))
     if x.is_file():
         x = json.loads(x.read_text())
-        out.append(f"  cross-check ({x['corner']}, {len(x['sources'])} sources, {x['cycles']} cycles, seed {x['seed']}): "
+        out.append(f"  cross-check (C-only view at {x['corner']}, {len(x['sources'])} sources, {x['cycles']} cycles, seed {x['seed']}): "
                    f"transient {x['L_tran']:.2f} vs LTV {x['L_ltv']:.2f} dBc/Hz ({x['error_db']:+.2f} dB); "
                    f"10x PSD moved {x['scale_db']:+.2f} dB; CPU {x['cpu_tran_s']:.0f} s vs {x['cpu_ltv_s']:.0f} s "
                    f"({x['cpu_ratio']:.1f}x)")

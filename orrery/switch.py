@@ -580,12 +580,14 @@ class Point:
     r_scale: float = 1.0
     cc_um: float | None = None  # coupling cmim side; None: as drawn (10 um)
     vsd_v: float | None = None  # S/D bias of the AC-coupled schemes; None: as drawn (1.8 V)
+    swing_v: float | None = None  # V, the large transients' single-ended peak per port; None: SWING
     small_tran: bool = False
     large_tran: bool = False
 
     @property
     def tag(self) -> str:
-        extra = "".join(f"_{k}{v:g}" for k, v in (("cc", self.cc_um), ("vsd", self.vsd_v)) if v is not None)
+        extra = "".join(f"_{k}{v:g}" for k, v in (("cc", self.cc_um), ("vsd", self.vsd_v), ("sw", self.swing_v))
+                        if v is not None)
         return (f"{self.scheme}_{self.corner}_w{self.w_um:g}_l{self.l_um:g}_ng{self.ng}"
                 f"_r{self.r_scale:g}{extra}")
 
@@ -604,8 +606,10 @@ def measure(point: Point, run_root: Path, cell: Path, pool: ThreadPoolExecutor,
         small = pool.submit(tran_bench, root / "tran_small", point.corner, dut, wells, A_SMALL, 180.0,
                             SMALL_CYCLES, SMALL_FOURIER, STEPS_PER_CYCLE)
     if point.large_tran:
+        # the lock edge's phase (91 deg: V_EDGE across at SWING per port), at the point's own swing
         edge_deg = math.degrees(2 * math.asin(V_EDGE / (2 * SWING)))
-        edge, full = (pool.submit(tran_bench, root / f"tran_{name}", point.corner, dut, wells, SWING, deg,
+        swing = SWING if point.swing_v is None else point.swing_v
+        edge, full = (pool.submit(tran_bench, root / f"tran_{name}", point.corner, dut, wells, swing, deg,
                                   LARGE_CYCLES, LARGE_FOURIER, LARGE_STEPS_PER_CYCLE)
                       for name, deg in (("edge", edge_deg), ("full", 180.0)))
     ac = ac_f.result()

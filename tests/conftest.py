@@ -57,16 +57,6 @@ def tank_tt(need_kit):
     return tank.measure(root, "tt"), root
 
 
-@pytest.fixture(scope="session")
-def pn_cross(flow_result):
-    """The noise-transient cross-check of the extracted core's LTV phase noise at tt, once."""
-    from orrery import phase_noise
-    from orrery import flow
-    x = phase_noise.cross_check(CI / "pn_tran", flow.extracted(flow_result.out, "tt"), flow_result.pn["tt"])
-    record("pn_cross", x)
-    return x
-
-
 def record(name: str, data: dict) -> None:
     """Results the CI summary prints after the tests (build/ci/<name>.json)."""
     CI.mkdir(parents=True, exist_ok=True)

@@ -52,6 +52,12 @@ def test_dual_edge_against_the_model(short):
     it carries at the edge (orrery/switch.py, large signal)."""
     fails = [f for p in short["corners"].values() for f in coupling.model_failures(p, key="model_edge_large")]
     assert not fails, fails
+    # the switch carried each corner's own swing: half the calibrated core's amplitude at VDD
+    for c, p in short["corners"].items():
+        amp = dict(zip(p["cal"]["vtune"], p["cal"]["amp"]))[kit.VDD]
+        assert p["switch"]["swing_v"] == pytest.approx(amp / 2, abs=1e-3), c
+    sw = {c: p["switch"]["swing_v"] for c, p in short["corners"].items()}
+    assert sw["ss"] < sw["tt"] < sw["ff"], sw   # slow devices, lossier coil: the smallest swing
 
 
 def test_ring_just_either_side_of_the_edge(short):

@@ -4,6 +4,7 @@ the FoM rows measured where the spec table says, and an RC view's wire resistors
 reading at the held nodes against the same core unsplit, a current divider and a noise
 transient that plays each resistor's own noise)."""
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -134,8 +135,14 @@ def test_fom_rows_measured_where_the_spec_says(flow_result):
         row = rows[rid]
         assert row.view == "extracted" and row.measure == "fom_1mhz"
         assert "1 MHz" in row.conditions and f"VDD {kit.VDD:g} V" in row.conditions
-        assert set(row.corners) <= set(flow_result.pn)
-        for c in row.corners:
+        # every corner where the extracted view oscillates has its phase noise; a dead one has
+        # none, and the row says so at that corner
+        live = [c for c in row.corners if "dead" not in flow_result.meas["extracted"][c]]
+        assert set(live) == set(row.corners) & set(flow_result.pn)
+        v = spec.judge(row, flow_result.meas)
+        for c in set(row.corners) - set(live):
+            assert v.status != "met" and any(c in w and "does not oscillate" in w for w in v.why), v.why
+        for c in live:
             m = flow_result.meas["extracted"][c]
             r = flow_result.pn[c]
             assert r.isf.pilot.f0 / 1e9 == pytest.approx(m["f0_ghz"], rel=2e-3)   # the same oscillator
@@ -158,6 +165,31 @@ def test_cross_check_gate_edges(error, scale, wires, fails):
     assert bool(phase_noise.cross_failures(x)) is fails
 
 
+@pytest.fixture(scope="module")
+def transients(flow_result):
+    """The module's three fixed-seed noise transients side by side (CI has 2 cores; each is one
+    single-threaded ngspice run of 20000 cycles, about 500 s): the cross-check of the C-only
+    view's LTV result at tt (its sources at 1x and 10x), and the large split's wire resistors
+    alone (the wire model's check). The RC view's own cross-check, its wires among its sources,
+    runs in `make pn` (three RC transients: 2.2x a C view's CPU each) and is in its report."""
+    dut, core = _tt(flow_result, "extracted_c")
+    large = split(dut, WIRE_RUNS / "large.spice", R_LARGE)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        cross = pool.submit(phase_noise.cross_check, CI / "pn_tran", dut, core)
+        wires = pool.submit(noise_tran.simulate, WIRE_RUNS / "tran_wires", large, "tt",
+                            phase_noise.wire_transient_sources(large, "tt"), noise_tran.CYCLES,
+                            phase_noise.TRAN_SEED, phase_noise.WIRE_SCALE)
+        x = cross.result()
+        record("pn_cross", x)
+        return x, wires.result()
+
+
+@pytest.fixture(scope="module")
+def pn_cross(transients):
+    """The noise-transient cross-check of the C-only view's LTV phase noise at tt."""
+    return transients[0]
+
+
 def test_ltv_agrees_with_the_noise_transient(pn_cross):
     """The same stationary sources: LTV against the fixed-seed noise transient within 1 dB
     at 1 MHz, and 10x the PSD moves the transient's L by 10 +- 0.5 dB."""
@@ -170,7 +202,7 @@ def test_planted_ltv_faults_fail_the_cross_check(pn_cross, flow_result, fault):
     """A wrong LTV must fail the cross-check: q_max doubled (-6 dB), or the pair's channel
     noise left out (its two sources, half of S_phi: -3 dB). One source alone is at most a
     quarter of S_phi here (-1.3 dB), below what a 1 dB comparison resolves."""
-    core = flow_result.pn["tt"]
+    core = _tt(flow_result, "extracted_c")[1]  # the view the cross-check ran
     srcs = phase_noise.transient_sources(core.noise, core.isf.pilot.f0)
     if fault == "q_max_doubled":
         L = phase_noise.ltv_stationary(core.isf, srcs, q_max_scale=2.0).L[0]
@@ -472,11 +504,9 @@ def _own_node_only(dut, pin_list, Y, dY, psd, npts, f0, temp_c, run_dir):
 
 
 @pytest.fixture(scope="module")
-def wires_run(split_pn):
+def wires_run(transients):
     """The wires-only noise transient of the large split (one run for the three cases below)."""
-    dut = split_pn["large"][0]
-    return noise_tran.simulate(WIRE_RUNS / "tran_wires", dut, "tt", phase_noise.wire_transient_sources(dut, "tt"),
-                               noise_tran.CYCLES, phase_noise.TRAN_SEED, phase_noise.WIRE_SCALE)
+    return transients[1]
 
 
 @pytest.mark.parametrize("fault", [None, "no_conversion", "own_node"])

@@ -19,6 +19,10 @@ option reltol=1e-5
 * KLU: an extracted RC view's spread wire capacitors make Sparse 1.3's LU fill in (factoring
 * took 15x a C view's time); KLU's ordering runs it 2.4x faster, a C view as fast as before
 option klu
+* a 1 Tohm shunt on every node (1.2 pA at 1.2 V): without it KLU stops at the
+* first step on the loaded core's ideal far-end copies (time step too small at 1e-15 s);
+* Sparse runs it without
+option rshunt=1e12
 source lc_core_tb.cir
 source isf_params.ngs
 source kit_fixups.ngs

@@ -64,7 +64,8 @@ implies) and the model's short transient check, and rewrites `reports/hand_analy
 factor of 2 or 6 dB at most, with a reason), the inductor model against ngspice, the
 coupled-oscillator model against sympy, ngspice .op and behavioural transients, the kit
 benches against independent extractions, the hand analysis against an ngspice .noise of the
-same tank, the whole flow in `build/ci/` (with the phase noise at three corners), the
+same tank, the whole flow in `build/ci/` (with the phase noise of the RC view at each corner where it
+oscillates and of the C-only view at tt), the
 phase-noise method against the linear RLC result, the coil and varactor models' Nyquist noise
 and a fixed-seed noise transient, the extraction's wire resistance against hand arithmetic
 (sheet x squares + via / cuts, at each RC corner's table), what the benches and the
@@ -243,7 +244,12 @@ by the linear time-variant method, and checks it against a noise-driven transien
    `trrandom` sources (a held Gaussian; `setseed` makes reruns bit-identical; `trnoise` is not
    reproducible), 20000 cycles; L(1 MHz) from the zero crossings' phase increments, flat
    over 10 MHz to 1 GHz. It must agree with the LTV result for those sources within 1 dB,
-   and 10x the PSD must move it 10 +- 0.5 dB.
+   and 10x the PSD must move it 10 +- 0.5 dB. An RC view's wire resistors are played too, each
+   across itself, and once alone at 10x. `make pn` cross-checks the RC view at tt (three
+   transients of 20000 cycles, about 1100 s CPU each); CI cross-checks the C-only view at tt
+   (two, about 500 s each) and checks the wire model on its own with a noise transient of
+   the C view split by planted wire resistors (tests/test_phase_noise.py), all three side by
+   side on its two cores.
 
 Figures from `make pn` at 43701af (reports/phase_noise.md, before the RC view: the C-only extraction of
 the layout of then), vtune 1.2 V; `make pn` now measures the RC view at the corners where it oscillates:
