@@ -155,7 +155,12 @@ tt, ss and ff). All at schematic level; the layout is the next issue's.
   cell per core) locks up to 4.25 / 3.58 / 5.42 % tank mismatch (tt / ss / ff), 1.67 / 1.40 /
   2.13 times the specification's 2.5 %; eq. 3.25 with the cell's conductance at the swing it carries at
   the edge predicts 4.23 / 3.23 / 5.40 % (+0.6 / +10.8 / +0.2 %). A core counts as locked only
-  while it keeps half its free amplitude: at ss a neighbour quenches it first.
+  while it keeps half its free amplitude: at ss a neighbour quenches it first. Those figures
+  (reports/coupling.md) are from before the coil's TopMetal2 sheet followed each corner's RC
+  corner (15 mOhm/sq at ss, 7 at ff): CI's short form now measures 4.25 / 3.75 / 5.08 %, and
+  the model, with the switch's Gs taken at each corner's own swing (0.551 / 0.433 / 0.625 V
+  per port, half the calibrated core's amplitude), 4.23 / 3.31 / 5.36 % (+0.4 / +13.4 /
+  -5.2 %; `pytest tests/test_coupling.py`, build/ci/coupling.json).
 - The ring of four at the model's worst 2.5 % pattern locks in phase at tt, ss and ff (the
   ring_lock row, shown on the schematic view in brackets until the layout); its link phases
   are eq. 3.73's within 1 deg. At 1.1 x the measured edge only pairs lock; at 0.9 x all four.
