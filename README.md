@@ -256,8 +256,16 @@ by the linear time-variant method, and checks it against a noise-driven transien
    the C view split by planted wire resistors (tests/test_phase_noise.py), all three side by
    side on its two cores.
 
-Figures from `make pn` at 43701af (reports/phase_noise.md, before the RC view: the C-only extraction of
-the layout of then), vtune 1.2 V; `make pn` now measures the RC view at the corners where it oscillates:
+Figures from `make pn` (reports/phase_noise.md): the RC view at its paired RC corner, vtune
+1.2 V, 32 phases per node:
+
+| corner | L(100 kHz / 1 MHz / 10 MHz) (dBc/Hz) | FoM (dBc/Hz) | 1/f^3 corner | largest shares at 1 MHz |
+|---|---|---|---|---|
+| tt | -74.0 / -99.4 / -120.6 | -179.9 | 372 kHz | pair XM2 24 %, XM1 20 %, mirror XM4 13 % |
+| ss | the RC view does not oscillate | - | - | - |
+| ff | -81.3 / -105.0 / -125.6 | -185.3 | 177 kHz | pair XM2 17 %, XM1 16 %, tail XM3 16 % |
+
+Before the RC view (`make pn` at 43701af, the C-only extraction of the layout of then):
 
 | corner | L(100 kHz / 1 MHz / 10 MHz) (dBc/Hz) | FoM (dBc/Hz) | 1/f^3 corner | largest shares at 1 MHz |
 |---|---|---|---|---|
@@ -271,10 +279,10 @@ the tail filter of the next core revision is where the 1/f^3 region and the stre
 are won. (The smaller fixed cmims of the co-design cost 0.4 dB of FoM at tt against the
 previous tank's -184.7, with the 1/f^3 corner up from 474 to 580 kHz: more frequency pushing
 once less fixed capacitance dilutes the pair's current-dependent capacitance.)
-Cross-check at tt: transient -104.24 against LTV -104.07 dBc/Hz for the same sources
-(-0.17 dB), 10x the PSD +10.01 dB (`make pn` on 8 cores; the earlier CI runs took 60 to 66 s
-of LTV CPU against 617 to 665 s for one transient: 9.3x to 11x; the goal was 20x: the mirror
-node's kicks need 36 cycles each).
+Cross-check of the RC view at tt (`make pn`, 20000 cycles): transient -100.20 against LTV
+-100.38 dBc/Hz for the same sources (+0.18 dB), 10x the PSD +9.95 dB; the 55 wire resistors
+alone at 10x: transient -98.35 against LTV -98.31 dBc/Hz (-0.04 dB). LTV CPU 275 s against
+1056 s for one transient (3.8x; the goal was 20x: the mirror node's kicks need 36 cycles each).
 
 ## The coupled-oscillator model and the hand analysis (today)
 
