@@ -39,6 +39,10 @@ model, the ring of four at three corners, loaded phase noise: reports/coupling.m
 `make core`), `make sweep` (the longer model-against-transient sweep, about 15 s on 8 cores:
 reports/coupled_sweep.md).
 
+`.ci/run` (`make test` on a clean clone, HOME empty) took 43.9 minutes on two cores of this
+machine (`taskset -c 0,1 .ci/run`: 366 tests, 43.4 minutes of them in pytest), against its
+limit of 60.
+
 Both first make `.venv` from the pinned `requirements.txt` (Python 3.11). They need the
 tools of this machine kind on PATH (xschem, ngspice 45, KLayout, Magic) and the IHP kit at
 `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk; the Makefile sets `PDK=ihp-sg13g2`).
