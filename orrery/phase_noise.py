@@ -98,7 +98,7 @@ def cross_failures(x: dict) -> list[str]:
     if "wires_error_db" in x and not abs(x["wires_error_db"]) <= TRAN_TOL_DB:
         out.append(f"wire resistors alone: LTV {x['L_ltv_wires']:.2f} against the noise transient "
                    f"{x['L_tran_wires']:.2f} dBc/Hz: {x['wires_error_db']:+.2f} dB, beyond {TRAN_TOL_DB:g} dB")
-    if not abs(x["scale_db"] - 10) <= SCALE_TOL_DB:
+    if "scale_db" in x and not abs(x["scale_db"] - 10) <= SCALE_TOL_DB:
         out.append(f"10x the noise moved L(1 MHz) by {x['scale_db']:+.2f} dB, not 10 +- {SCALE_TOL_DB:g}: "
                    "numerical noise or non-linearity")
     return out
@@ -185,16 +185,19 @@ def ltv_stationary(core_isf: isf.Isf, srcs: list[noise_tran.Source], points: int
 
 
 def cross_check(run_root: Path, dut: Path, core: CorePn, cycles: int = noise_tran.CYCLES,
-                seed: int = TRAN_SEED) -> dict:
-    """The noise transient at 1x and 10x the PSD (same seed) against the LTV for those sources.
+                seed: int = TRAN_SEED, scales: tuple[float, ...] = TRAN_SCALES) -> dict:
+    """The noise transient at 1x and 10x the PSD (same seed) against the LTV for those sources;
+    scales=(1.0,) leaves the 10x run out (CI's short form: `make pn` runs it).
 
     A view with wire resistors (an RC view): each resistor's 4kT/R is played across the resistor
     itself (WireSource), beside the devices' sources, and one more run plays the resistors alone
     at WIRE_SCALE: the wires are a few % of the total, below what the 1x comparison resolves, so
     their pin model (device_noise.wire_sources) is checked on its own."""
+    if not (scales and scales[0] == TRAN_SCALES[0] and set(scales) <= set(TRAN_SCALES)):
+        raise ValueError(f"scales={scales}: expected {TRAN_SCALES} or {TRAN_SCALES[:1]}")
     srcs = transient_sources(core.noise, core.isf.pilot.f0)
     wires = wire_transient_sources(dut, core.corner)
-    runs_in = {"x1": (srcs + wires, TRAN_SCALES[0]), "x10": (srcs + wires, TRAN_SCALES[1])}
+    runs_in = {f"x{sc:g}": (srcs + wires, sc) for sc in scales}
     if wires:
         runs_in["wires"] = (wires, WIRE_SCALE)
     with ThreadPoolExecutor(max_workers=len(runs_in)) as pool:
@@ -203,13 +206,14 @@ def cross_check(run_root: Path, dut: Path, core: CorePn, cycles: int = noise_tra
         runs = {k: f.result() for k, f in futs.items()}
     wl = wire_ltv_sources(core) if wires else []
     L_ltv = ltv_stationary(core.isf, srcs, wires=wl).L[0]
-    x1, x10 = runs["x1"], runs["x10"]
+    x1 = runs["x1"]
     out = {"corner": core.corner, "sources": [s.__dict__ for s in srcs], "cycles": cycles, "seed": seed,
-           "L_tran": x1.L_1mhz, "L_tran_10x": x10.L_1mhz, "L_ltv": L_ltv,
-           "error_db": x1.L_1mhz - L_ltv, "scale_db": x10.L_1mhz - x1.L_1mhz,
+           "L_tran": x1.L_1mhz, "L_ltv": L_ltv, "error_db": x1.L_1mhz - L_ltv,
            "tilt": x1.tilt, "floor_frac": x1.floor_frac,
            "cpu_ltv_s": core.cpu_s, "cpu_tran_s": x1.cpu_s,
            "cpu_ratio": x1.cpu_s / core.cpu_s}
+    if "x10" in runs:
+        out |= {"L_tran_10x": runs["x10"].L_1mhz, "scale_db": runs["x10"].L_1mhz - x1.L_1mhz}
     if wires:
         L_w = ltv_stationary(core.isf, [], wires=wl).L[0] + 10 * math.log10(WIRE_SCALE)
         out |= {"wire_resistors": len(wires), "wire_psd_sum": sum(w.psd for w in wires), "wire_scale": WIRE_SCALE,

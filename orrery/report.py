@@ -217,7 +217,8 @@ def pn_summary(ci_dir: Path) -> list[str]:
         x = json.loads(x.read_text())
         out.append(f"  cross-check (C-only view at {x['corner']}, {len(x['sources'])} sources, {x['cycles']} cycles, seed {x['seed']}): "
                    f"transient {x['L_tran']:.2f} vs LTV {x['L_ltv']:.2f} dBc/Hz ({x['error_db']:+.2f} dB); "
-                   f"10x PSD moved {x['scale_db']:+.2f} dB; CPU {x['cpu_tran_s']:.0f} s vs {x['cpu_ltv_s']:.0f} s "
+                   + (f"10x PSD moved {x['scale_db']:+.2f} dB; " if "scale_db" in x else "10x PSD: make pn's; ")
+                   + f"CPU {x['cpu_tran_s']:.0f} s vs {x['cpu_ltv_s']:.0f} s "
                    f"({x['cpu_ratio']:.1f}x)")
     else:
         out.append("  cross-check: not run")

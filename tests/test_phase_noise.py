@@ -5,6 +5,7 @@ reading at the held nodes against the same core unsplit, a current divider and a
 transient that plays each resistor's own noise)."""
 import math
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -157,25 +158,35 @@ def test_fom_rows_measured_where_the_spec_says(flow_result):
     (0.0, 10.49, None, False), (0.0, 9.51, None, False), (0.0, 10.51, None, True), (0.0, 9.49, None, True),
     (float("nan"), 10.0, None, True),
     (0.0, 10.0, 0.99, False), (0.0, 10.0, -0.99, False), (0.0, 10.0, 1.01, True), (0.0, 10.0, -1.01, True),
-    (0.0, 10.0, float("nan"), True)])
+    (0.0, 10.0, float("nan"), True), (0.99, None, None, False), (1.01, None, None, True)])
 def test_cross_check_gate_edges(error, scale, wires, fails):
-    x = {"error_db": error, "scale_db": scale, "L_ltv": -110.0, "L_tran": -110.0 + error}
+    """scale None: a cross-check without the 10x run (CI's) is judged on the rest."""
+    x = {"error_db": error, "L_ltv": -110.0, "L_tran": -110.0 + error}
+    if scale is not None:
+        x["scale_db"] = scale
     if wires is not None:
         x |= {"wires_error_db": wires, "L_ltv_wires": -110.0, "L_tran_wires": -110.0 + wires}
     assert bool(phase_noise.cross_failures(x)) is fails
 
 
+@pytest.mark.parametrize("scales", [(), (10.0,), (1.0, 2.0), (1.0, 10.0, 100.0)])
+def test_cross_check_refuses_other_scales(scales):
+    with pytest.raises(ValueError, match=r"scales=.*expected \(1\.0, 10\.0\) or \(1\.0,\)"):
+        phase_noise.cross_check(Path("unused"), Path("unused.spice"), None, scales=scales)
+
+
 @pytest.fixture(scope="module")
 def transients(flow_result):
-    """The module's three fixed-seed noise transients side by side (CI has 2 cores; each is one
+    """The module's two fixed-seed noise transients side by side (CI has 2 cores; each is one
     single-threaded ngspice run of 20000 cycles, about 500 s): the cross-check of the C-only
-    view's LTV result at tt (its sources at 1x and 10x), and the large split's wire resistors
-    alone (the wire model's check). The RC view's own cross-check, its wires among its sources,
-    runs in `make pn` (three RC transients: 2.2x a C view's CPU each) and is in its report."""
+    view's LTV result at tt, and the large split's wire resistors alone (the wire model's
+    check). The 10x run (numerical noise does not set the result) and the RC view's own
+    cross-check, its wires among its sources, run in `make pn` (three RC transients, 2.2x a C
+    view's CPU each) and are in its report: CI's hour does not hold them."""
     dut, core = _tt(flow_result, "extracted_c")
     large = split(dut, WIRE_RUNS / "large.spice", R_LARGE)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        cross = pool.submit(phase_noise.cross_check, CI / "pn_tran", dut, core)
+        cross = pool.submit(phase_noise.cross_check, CI / "pn_tran", dut, core, scales=(1.0,))
         wires = pool.submit(noise_tran.simulate, WIRE_RUNS / "tran_wires", large, "tt",
                             phase_noise.wire_transient_sources(large, "tt"), noise_tran.CYCLES,
                             phase_noise.TRAN_SEED, phase_noise.WIRE_SCALE)
@@ -192,7 +203,8 @@ def pn_cross(transients):
 
 def test_ltv_agrees_with_the_noise_transient(pn_cross):
     """The same stationary sources: LTV against the fixed-seed noise transient within 1 dB
-    at 1 MHz, and 10x the PSD moves the transient's L by 10 +- 0.5 dB."""
+    at 1 MHz (the 10x run is make pn's)."""
+    assert "scale_db" not in pn_cross and pn_cross["cycles"] == noise_tran.CYCLES
     assert phase_noise.cross_failures(pn_cross) == [], pn_cross
     assert abs(pn_cross["tilt"]) < 0.2  # S_d flat over the band: the 1/f^2 region
 

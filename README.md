@@ -39,9 +39,9 @@ model, the ring of four at three corners, loaded phase noise: reports/coupling.m
 `make core`), `make sweep` (the longer model-against-transient sweep, about 15 s on 8 cores:
 reports/coupled_sweep.md).
 
-`.ci/run` (`make test` on a clean clone, HOME empty) took 43.9 minutes on two cores of this
-machine (`taskset -c 0,1 .ci/run`: 366 tests, 43.4 minutes of them in pytest), against its
-limit of 60.
+`.ci/run` (`make test` on a clean clone, HOME empty) must end within 60 minutes on two cores.
+With the 10x cross-check run still in CI it took 43.9 and, on a slower day of the same
+machine, 55.8 minutes (`taskset -c 0,1 .ci/run`, 366 tests); that run now lives in `make pn`.
 
 Both first make `.venv` from the pinned `requirements.txt` (Python 3.11). They need the
 tools of this machine kind on PATH (xschem, ngspice 45, KLayout, Magic) and the IHP kit at
@@ -255,10 +255,11 @@ by the linear time-variant method, and checks it against a noise-driven transien
    over 10 MHz to 1 GHz. It must agree with the LTV result for those sources within 1 dB,
    and 10x the PSD must move it 10 +- 0.5 dB. An RC view's wire resistors are played too, each
    across itself, and once alone at 10x. `make pn` cross-checks the RC view at tt (three
-   transients of 20000 cycles, about 1100 s CPU each); CI cross-checks the C-only view at tt
-   (two, about 500 s each) and checks the wire model on its own with a noise transient of
-   the C view split by planted wire resistors (tests/test_phase_noise.py), all three side by
-   side on its two cores.
+   transients of 20000 cycles, about 1100 s CPU each: 1x, 10x and the wires alone). CI
+   cross-checks the C-only view at tt at 1x (about 500 s) and checks the wire model on its
+   own with a noise transient of the C view split by planted wire resistors
+   (tests/test_phase_noise.py), the two side by side on its two cores; the 10x run is
+   `make pn`'s.
 
 Figures from `make pn` (reports/phase_noise.md): the RC view at its paired RC corner, vtune
 1.2 V, 32 phases per node:
