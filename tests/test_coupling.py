@@ -108,6 +108,6 @@ def test_gain_banks_no_improvement_and_charges_the_residual():
     assert 0 < g0["residual_db"] < 0.05  # 0.5 % residual at Q 10, r 2: K r = 0.1
     assert coupling.gain(-0.8, 10.0, 2.0)["gain_db"] == pytest.approx(g0["gain_db"])
     assert coupling.gain(0.3, 10.0, 2.0)["gain_db"] == pytest.approx(g0["gain_db"] - 0.3)
-    # a residual as large as the brief's spread costs what the model says (1.4 dB at K r 0.77)
+    # a residual as large as the specification's spread costs what the model says (1.4 dB at K r 0.77)
     big = coupling.gain(0.0, 10.0, 3.08, residual=0.025)
     assert big["residual_db"] == pytest.approx(float(coupling.cm.penalty_db(0.25, 3.08)))
