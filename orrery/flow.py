@@ -82,7 +82,9 @@ def run(out: Path = kit.BUILD / "main", write_report: bool = True,
     d = drc.run_drc(gds, out / "drc", topcell=TOP)
     res.drc = d["rules"]
     print(f"DRC: {d['violations']} violations (kit deck, all rules and extra rules, density off) "
-          f"{d['rules'] if d['violations'] else ''}", flush=True)
+          f"{d['rules'] if d['violations'] else ''}"
+          f"{'; deck runs that died and were run again: ' + ', '.join(d['deck_runs_died']) if d['deck_runs_died'] else ''}",
+          flush=True)
     if d["violations"]:
         raise FlowError(f"DRC: {d['violations']} violations {d['rules']}; see {d['run_dir']}")
     step("drc")

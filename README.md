@@ -50,7 +50,9 @@ tools of this machine kind on PATH (xschem, ngspice 45, KLayout, Magic) and the 
 A missing kit is reported as `nokit` and fails.
 
 `make` netlists the schematic, builds the layout, runs DRC (kit deck, all rules and the
-extra rules; density off until a finished tile), LVS (kit deck, deep mode, against the
+extra rules; density off until a finished tile; one thread per deck; a deck run that dies
+— KLayout 0.30.8's signal 11, seen once in CI — is run again at most twice and printed, never
+read as clean), LVS (kit deck, deep mode, against the
 xschem CDL), the guard-ring, metal-connectivity and exact-parameter checks and Magic
 extraction at each corner's paired RC corner (C and RC views), then runs the benches at the
 three corners on the schematic and on both extracted views, and both extracted views' phase
