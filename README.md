@@ -42,7 +42,8 @@ reports/coupled_sweep.md).
 `.ci/run` (`make test` on a clean clone, HOME empty) must end within 60 minutes on two cores.
 With the 10x cross-check run still in CI it took 43.9 and, on a slower day of the same
 machine, 55.8 minutes (`taskset -c 0,1 .ci/run`, 366 tests); that run now lives in `make pn`, and CI
-took 44.1 minutes at d22780b (372 tests, 43.6 of them in pytest).
+took 44.1 minutes at d22780b (372 tests, 43.6 of them in pytest) and 48.0 at e4c29b2 (375 tests,
+47.6 in pytest).
 
 Both first make `.venv` from the pinned `requirements.txt` (Python 3.11). They need the
 tools of this machine kind on PATH (xschem, ngspice 45, KLayout, Magic) and the IHP kit at
