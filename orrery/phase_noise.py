@@ -90,7 +90,8 @@ WIRE_SCALE = 10.0
 
 
 def cross_failures(x: dict) -> list[str]:
-    """What the cross-check finds wrong (empty: the LTV result stands)."""
+    """What the cross-check finds wrong (empty: the LTV result stands). The 10x term is judged
+    whenever x["scales"] (TRAN_SCALES when absent) holds the 10x run: a missing result fails."""
     out = []
     if not abs(x["error_db"]) <= TRAN_TOL_DB:
         out.append(f"LTV {x['L_ltv']:.2f} against the noise transient {x['L_tran']:.2f} dBc/Hz: "
@@ -98,8 +99,8 @@ def cross_failures(x: dict) -> list[str]:
     if "wires_error_db" in x and not abs(x["wires_error_db"]) <= TRAN_TOL_DB:
         out.append(f"wire resistors alone: LTV {x['L_ltv_wires']:.2f} against the noise transient "
                    f"{x['L_tran_wires']:.2f} dBc/Hz: {x['wires_error_db']:+.2f} dB, beyond {TRAN_TOL_DB:g} dB")
-    if "scale_db" in x and not abs(x["scale_db"] - 10) <= SCALE_TOL_DB:
-        out.append(f"10x the noise moved L(1 MHz) by {x['scale_db']:+.2f} dB, not 10 +- {SCALE_TOL_DB:g}: "
+    if TRAN_SCALES[1] in x.get("scales", TRAN_SCALES) and not abs(x.get("scale_db", math.nan) - 10) <= SCALE_TOL_DB:
+        out.append(f"10x the noise moved L(1 MHz) by {x.get('scale_db', math.nan):+.2f} dB, not 10 +- {SCALE_TOL_DB:g}: "
                    "numerical noise or non-linearity")
     return out
 
@@ -208,6 +209,7 @@ def cross_check(run_root: Path, dut: Path, core: CorePn, cycles: int = noise_tra
     L_ltv = ltv_stationary(core.isf, srcs, wires=wl).L[0]
     x1 = runs["x1"]
     out = {"corner": core.corner, "sources": [s.__dict__ for s in srcs], "cycles": cycles, "seed": seed,
+           "scales": list(scales),
            "L_tran": x1.L_1mhz, "L_ltv": L_ltv, "error_db": x1.L_1mhz - L_ltv,
            "tilt": x1.tilt, "floor_frac": x1.floor_frac,
            "cpu_ltv_s": core.cpu_s, "cpu_tran_s": x1.cpu_s,
@@ -451,6 +453,9 @@ def run(root: Path = kit.BUILD / "pn", flow_dir: Path = kit.BUILD / "main", phas
         if abs(d) > 0.5:
             raise PnError(f"{c}: {PHASES_CI} phases read L(1 MHz) {d:+.2f} dB off {phases}: CI's short form is too short")
     cross = cross_check(Path(root) / "tran", dut, full["tt"])
+    bad = cross_failures(cross)
+    if bad:  # no report: a failed cross-check leaves nothing that reads as a result
+        raise PnError("the noise-transient cross-check fails: " + "; ".join(bad))
     hand_json = Path(flow_dir) / "hand" / "hand.json"
     hand = json.loads(hand_json.read_text()) if hand_json.is_file() else None
     write_report(full, d16, cross, hand, dut)

@@ -158,11 +158,15 @@ def test_fom_rows_measured_where_the_spec_says(flow_result):
     (0.0, 10.49, None, False), (0.0, 9.51, None, False), (0.0, 10.51, None, True), (0.0, 9.49, None, True),
     (float("nan"), 10.0, None, True),
     (0.0, 10.0, 0.99, False), (0.0, 10.0, -0.99, False), (0.0, 10.0, 1.01, True), (0.0, 10.0, -1.01, True),
-    (0.0, 10.0, float("nan"), True), (0.99, None, None, False), (1.01, None, None, True)])
+    (0.0, 10.0, float("nan"), True), (0.99, None, None, False), (1.01, None, None, True),
+    (0.0, "missing", None, True)])
 def test_cross_check_gate_edges(error, scale, wires, fails):
-    """scale None: a cross-check without the 10x run (CI's) is judged on the rest."""
+    """scale None: a cross-check without the 10x run (CI's) is judged on the rest; "missing":
+    a run that should hold the 10x result and does not fails."""
     x = {"error_db": error, "L_ltv": -110.0, "L_tran": -110.0 + error}
-    if scale is not None:
+    if scale is None:
+        x["scales"] = [1.0]
+    elif scale != "missing":
         x["scale_db"] = scale
     if wires is not None:
         x |= {"wires_error_db": wires, "L_ltv_wires": -110.0, "L_tran_wires": -110.0 + wires}
@@ -204,7 +208,7 @@ def pn_cross(transients):
 def test_ltv_agrees_with_the_noise_transient(pn_cross):
     """The same stationary sources: LTV against the fixed-seed noise transient within 1 dB
     at 1 MHz (the 10x run is make pn's)."""
-    assert "scale_db" not in pn_cross and pn_cross["cycles"] == noise_tran.CYCLES
+    assert pn_cross["scales"] == [1.0] and "scale_db" not in pn_cross and pn_cross["cycles"] == noise_tran.CYCLES
     assert phase_noise.cross_failures(pn_cross) == [], pn_cross
     assert abs(pn_cross["tilt"]) < 0.2  # S_d flat over the band: the 1/f^2 region
 
