@@ -90,12 +90,13 @@ class Tank:
 
 
 TANKS = {
-    "A": Tank("A", 100, 2.6, 10, 36, "keep the coil (L 256 pH, the highest RT) and the varactor; shrink "
-              "the fixed cmims (3 -> 2.6 um, the layout's smallest DRC-clean size) for room"),
-    "A9": Tank("A9", 100, 2.6, 9, 36, "as A with one varactor cell less: more room, a narrower band "
+    "A": Tank("A", 112, 2.6, 10, 36, "the coil re-sized on the EM (d 100 -> 112 um: L back to about 256 pH "
+              "per side, the highest RT) and the varactor; the fixed cmims at 2.6 um (the layout's "
+              "smallest DRC-clean size) for room"),
+    "A9": Tank("A9", 112, 2.6, 9, 36, "as A with one varactor cell less: more room, a narrower band "
                "and a larger share of the pair's current-dependent capacitance (frequency pushing)"),
-    "B": Tank("B", 85, 3.0, 10, 42, "smaller coil (about 13 % less L), today's caps and varactor, "
-              "17 % more tail current to hold the swing"),
+    "B": Tank("B", 100, 3.0, 10, 42, "the previous coil (d 100 um: about 13 % less L on the EM), 3 um "
+              "cmims, 17 % more tail current to hold the swing"),
 }
 CHOSEN = "A"
 

@@ -5,7 +5,7 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from . import kit, spec, write_atomic
+from . import em, kit, spec, write_atomic
 from .inductor import Inductor2
 
 REPORTS = kit.REPO / "reports"
@@ -106,11 +106,8 @@ until a finished tile); LVS {'match' if summary['lvs'][0] else 'MISMATCH'}; guar
 (every net one piece of metal, the ring tied to vss by metal); exact device parameters
 {'PASS' if summary['device_params'][0] else 'FAIL'}. Core size {w:.1f} um x {h:.1f} um.
 
-Tank coils: two inductor2 PCells (w {ind.w * 1e6:g} um, s {ind.s * 1e6:g} um, d {ind.d * 1e6:g} um, {ind.nr_r} turn(s)), simulated with our
-lumped model (models/inductor.lib, orrery/inductor.py): L {ind.inductance() * 1e12:.1f} pH,
-series R {ind.r_series():.2f} ohm at 20 GHz, Q = wL/R {ind.q_at():.1f} at 20 GHz (typical TopMetal2 sheet;
-{', '.join(f"{c} {e['tm2_rsq'] * 1e3:g} mOhm/sq Q {Inductor2(**summary['coil'], rsq=e['tm2_rsq']).q_at():.1f}" for c, e in summary['extraction'].items())}),
-Cox {ind.c_ox() * 1e15:.1f} fF.
+Tank coils: two inductor2 PCells (w {ind.w * 1e6:g} um, s {ind.s * 1e6:g} um, d {ind.d * 1e6:g} um, {ind.nr_r} turn(s)).
+{em.coil_statement(summary["coil"])}
 
 Extraction (signoff/extract.py, Magic with the kit's tech) at each corner's paired RC corner,
 in two views: C only (wire capacitance) and RC (wire resistance networks too; the spec's

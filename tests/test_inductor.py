@@ -1,6 +1,6 @@
 """models/inductor.lib (SPICE) and orrery/inductor.py (Python) are the same model:
-drive the subcircuit in ngspice at 20 GHz and hold its impedance to the Python figures."""
-import math
+drive the subcircuit in ngspice at 20 GHz and hold its impedance to the Python figures.
+(The model against the EM it is fitted to: tests/test_em.py.)"""
 import shutil
 import subprocess
 
@@ -14,13 +14,6 @@ GEOMS = [(10e-6, 2.1e-6, 100e-6, 1), (6e-6, 2.1e-6, 60e-6, 1), (8e-6, 3e-6, 150e
 SHEETS = [(c, kit.CORNERS[c].tm2_rsq) for c in kit.CORNERS]
 
 
-def z_python(ind: Inductor2, f: float) -> complex:
-    w = 2 * math.pi * f
-    series = ind.r_series() + 1j * w * ind.inductance()
-    shunt = 2 * ind.r_sub() + 1 / (1j * w * ind.c_ox() / 2)
-    return 1 / (1 / series + 1 / shunt)
-
-
 @pytest.mark.parametrize("corner, rsq", SHEETS)
 @pytest.mark.parametrize("w, s, d, n", GEOMS)
 def test_spice_model_matches_python(tmp_path, w, s, d, n, corner, rsq):
@@ -31,7 +24,7 @@ def test_spice_model_matches_python(tmp_path, w, s, d, n, corner, rsq):
 .param tm2_rsq={rsq}
 .include inductor.lib
 V1 a 0 dc 0 ac 1
-X1 a 0 0 inductor w={w} s={s} d={d} nr_r={n}
+X1 0 a 0 inductor w={w} s={s} d={d} nr_r={n}
 .control
 ac lin 1 20G 20G
 let z = -1/i(V1)
@@ -45,15 +38,15 @@ echo RESULT zr=$&zr zi=$&zi
     line = next(l for l in out.splitlines() if l.startswith("RESULT"))
     vals = dict(kv.split("=") for kv in line.split()[1:])
     z_spice = complex(float(vals["zr"]), float(vals["zi"]))
-    z_py = z_python(Inductor2(w, s, d, n, rsq), 20e9)
+    z_py = Inductor2(w, s, d, n, rsq).z(20e9)
     assert abs(z_spice - z_py) / abs(z_py) < 1e-3, (z_spice, z_py)
 
 
 def test_core_coil_figures():
-    """The core coil's L and Q stay where the design and its report say they are."""
-    ind = Inductor2(10e-6, 2.1e-6, 100e-6, 1)
-    assert 200e-12 < ind.inductance() < 320e-12
-    assert 10 < ind.q_at(20e9) < 25
+    """The core coil's L and Q at 20 GHz stay where the design and its report say they are."""
+    ind = Inductor2(10e-6, 2.1e-6, 112e-6, 1)
+    assert 240e-12 < ind.inductance() < 275e-12
+    assert 13 < ind.q_at(20e9) < 20
 
 
 def test_sheet_follows_the_rc_corner(need_kit):
@@ -63,7 +56,7 @@ def test_sheet_follows_the_rc_corner(need_kit):
     from orrery.inductor import RSQ_TM2
 
     assert RSQ_TM2 == kit.metal_sheets("")["metal7"] == kit.CORNERS["tt"].tm2_rsq
-    q = {c: Inductor2(10e-6, 2.1e-6, 100e-6, 1, kit.CORNERS[c].tm2_rsq).q_at() for c in kit.CORNERS}
+    q = {c: Inductor2(10e-6, 2.1e-6, 112e-6, 1, kit.CORNERS[c].tm2_rsq).q_at() for c in kit.CORNERS}
     assert q["ss"] < q["tt"] < q["ff"], q
 
 

@@ -103,11 +103,8 @@ def test_isf_shape_and_sense(flow_result):
 
 def _coil_y(ind: Inductor2, f: float) -> complex:
     """Admittance at LB of benches' inductor model (models/inductor.lib), LA and SUB at AC
-    ground: the series branch and LB's own oxide-substrate shunt."""
-    w = 2 * math.pi * f
-    series = 1 / (ind.r_series(20e9) + 1j * w * ind.inductance())
-    shunt = 1 / (1 / (1j * w * ind.c_ox() / 2) + 2 * ind.r_sub())
-    return series + shunt
+    ground: the series branch (Ls, Rdc, R1 || L1) and LB's own oxide-substrate shunt."""
+    return 1 / ind.z_series(f) + 1 / ind.z_shunt(f)
 
 
 def test_device_noise_readout_matches_the_coil_models_nyquist_noise(flow_result):

@@ -55,7 +55,7 @@ C {lab_pin.sym} 120 600 0 1 {name=p16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/inductor.sym} 200 100 0 0 {name=L1
 w=10u
 s=2.1u
-d=100u
+d=112u
 nr_r=1
 m=1
 device=inductor
@@ -66,7 +66,7 @@ C {lab_pin.sym} 230 130 0 1 {name=p19 sig_type=std_logic lab=vss}
 C {sg13g2_pr/inductor.sym} 500 100 0 0 {name=L2
 w=10u
 s=2.1u
-d=100u
+d=112u
 nr_r=1
 m=1
 device=inductor

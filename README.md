@@ -143,6 +143,49 @@ slow metal corner. That means via fields, not single stacks. It is the complete 
 
 The ring's outer edge is 25.85 x 25.61 um.
 
+## The coil, checked by a field solver (today)
+
+The kit has no simulation model of its inductor2 PCell. Ours (`models/inductor.lib`,
+`orrery/inductor.py`) is fitted to our Palace EM bench of the coil as the core places it
+(`orrery/em.py`, `benches/em/`): both coils, the TopMetal2 vdd bar and output blocks, and the
+guard ring's Metal1, with a port across the 2.1 um gap between each output block and the vdd
+bar, where the tank's devices meet the coil. The TopMetal2 is mirror symmetric, so one driven
+port gives the whole 2-port; the oscillator runs in the differential mode, Z_dm = Z11 - Z21
+per side. `make em` runs the converged form (2.5 um mesh on the conductors, solved inside the
+skin depth, Palace's adaptive sweep 10-30 GHz) at each RC corner's TopMetal2 sheet and writes
+`tests/cases/em_core_coil.csv`; `python -m orrery.em --fit` fits the model to it.
+
+- Stack-up: ours, `benches/em/sg13g2_stack.xml`, from the kit's process specification (the kit
+  ships no EM stack-up). Against gds2palace 0.9.2's SG13G2 file (which it otherwise follows
+  layer by layer, within 0.1 %): the MIM insulator is 40 nm with the specified 1.5 fF/um^2
+  (gds2palace: 24.3 nm of SiO2); the field oxide's permittivity is 3.95 and ILD0 holds a 50 nm
+  nitride (gds2palace: one SiO2 at 4.1); TopVia1 850 nm (850.3); the silicon bulk is 750 um
+  (gds2palace: a 200 um chip). Where the specification is silent (via, contact, Activ and MIM
+  conductivities, loss tangents) gds2palace's values stay.
+- Packages: PyPI `palace-solver` 0.18.1.post5 (a binary wheel with its own MPI), `gds2palace`
+  0.9.2 and `gmsh` 4.15.2, pinned in requirements.txt.
+- Cost (4 MPI ranks, one thread each): 401 / 419 / 507 s for tt / ss / ff, about 8 GB in all
+  (the sum of the ranks' resident memory, sampled). About half of a run was Palace's error
+  estimate, which only steers mesh refinement: the bench asks for one cheap pass of it.
+- Convergence, the core's coil (d 100 um then) at 20 GHz, Z_dm: 3 um mesh L 222.6 pH, Q 15.74;
+  2 um 224.0 pH, 16.03 (one frequency each). The coil of today (d 112 um): 3 um 256.9 pH,
+  15.84; 2.5 um (the table) 258.2 pH, 16.23. The surface-impedance conductor model reads L
+  within 1 % but Q 24 % high (d 100 um, 3 um mesh: 19.58), so every run solves inside the skin.
+- CI's coarse run (tests/test_em.py): the core's coil at tt, 3 um mesh, 20 GHz, 2 ranks, against
+  the table: L within 3 %, Q within 8 %.
+- The fitted model, per side (typical sheet): Ls 231.8 pH, Rdc 0.51 ohm, R1 1.43 ohm || L1
+  19.3 pH (R rises with f faster than the skin depth alone gives: proximity), each end 21.7 fF
+  to the substrate through 15.3 ohm. At 20 GHz: tt L 257.5 pH, Q 16.3 (EM 258.2 pH, 16.2);
+  ss (15 mOhm/sq) 258.7 pH, 14.3 (EM 260.1, 14.3); ff (7 mOhm/sq) 256.0 pH, 19.7 (EM 255.6,
+  19.4). Over 15-25 GHz at every corner it holds the EM within 0.6 % in L and 3.1 % in Q
+  (tests: 2 % and 10 %). The coil as placed self-resonates near 78 GHz (from how L rises:
+  247 pH at 10 GHz, 285 pH at 30 GHz, as L/(1 - (f/f_sr)^2)).
+- The old model (Mohan current-sheet L, a Yue-Wong skin factor, an assumed substrate) read the
+  d 100 um coil 14 % high in L (256.4 against 224 pH) and its Q low (13.3 with the substrate
+  branch, against 16): the core sat about 7 % lower in frequency than it would have. The coil
+  grew to d 112 um to bring L back to about 256 pH; both old-model forms (its L, its series R)
+  are planted faults that the check against the EM table catches.
+
 ## The coupling switch and the tank, designed together (today)
 
 `make coupling` writes reports/coupling.md (with reports/coupling_tradeoff.png and
