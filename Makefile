@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all core hand pn coupling sweep test clean venv
+.PHONY: all core hand pn coupling sweep em test clean venv
 # the core from schematic to extracted sign-off, then the hand analysis and the model report,
 # the phase-noise report, and the tank and coupling-switch co-design record
 all: $(VENV)/.installed
@@ -36,6 +36,12 @@ coupling: $(VENV)/.installed
 # the longer model-against-transient sweep: reports/coupled_sweep.md
 sweep: $(VENV)/.installed
 	$(PY) -m orrery.coupled_sweep
+
+# the EM bench of the core's coils in its converged form at every RC corner's TopMetal2 sheet
+# (Palace, 4 MPI ranks, about 22 minutes): tests/cases/em_core_coil.csv, which the coil model
+# is fitted to (`python -m orrery.em --fit` prints the model's constants)
+em: $(VENV)/.installed
+	$(PY) -m orrery.em
 
 test: $(VENV)/.installed
 	rm -rf build/ci

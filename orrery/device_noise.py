@@ -51,8 +51,10 @@ How each device is treated (one NoiseSource per independent current):
                             the held nodes through its device, measured by AC at every other frozen
                             point (a 0 V source in series with each pin, driven one at a time):
                             Y(t, f), plus v dC/dt, the charge the pin's capacitance to a held node
-                            moves as that capacitance changes along the cycle; a wiring capacitor
-                            to another net adds j w C. The frozen-bias
+                            moves as that capacitance changes along the cycle. The wiring
+                            capacitors to other nets on one sub-node are one more pin (their
+                            current divides where they land and loads the wires: AC), with no
+                            v dC/dt. The frozen-bias
                             .noise misses that term (it sees C dv/dt, not v dC/dt): on the
                             varactor's well it is all of the tuning port's FM (measured: a 50 ohm
                             well wire, noise transient -106.0 dBc/Hz, .noise reading -122.0), on the
@@ -442,15 +444,31 @@ def _tank_sources(tank: dict, pp: dict, held_psd: dict, npts: int, freqs: np.nda
     return out
 
 
+CAPS = "Cw*"  # the instance name of a cap pin: every wiring capacitor to another net on one sub-node
+
+
+def _is_wiring_cap(inst: str, d: dict) -> bool:
+    return inst[0] in "Cc" and len(d["nets"]) == 2 and _is_value(d["model"]) and \
+        net_of(d["nets"][0]) != net_of(d["nets"][1])
+
+
 def pins(dut: Path) -> list[tuple[str, int, str]]:
     """(instance, terminal index, sub-node) of every device terminal on a sub-node of a net with
     wire resistors: where a wire's noise voltage reaches a device (a terminal on the bare node
-    has no wire between it and the held or port node)."""
+    has no wire between it and the held or port node). Then, as (CAPS, -1, sub-node), each such
+    sub-node that wiring capacitors to other nets hang on: one pin for all of them, since the
+    wire's noise voltage there drives them together; their current divides where they land and
+    flows back through the wires (at 8 f0 a few fF against 13 ohm of wire is 6 %), which only an
+    AC of the whole network sees."""
     treat = treatments(dut)
     wired = {tr.reads[0] for tr in treat.values() if tr.kind == "wire"}
-    return [(inst, i, n) for inst, d in netlist.subckt_devices(dut).items()
-            if treat[inst.upper()].kind not in ("wire", "noiseless")
-            for i, n in enumerate(d["nets"]) if n != net_of(n) and net_of(n) in wired]
+    devs = netlist.subckt_devices(dut)
+    out = [(inst, i, n) for inst, d in devs.items()
+           if treat[inst.upper()].kind not in ("wire", "noiseless")
+           for i, n in enumerate(d["nets"]) if n != net_of(n) and net_of(n) in wired]
+    caps = sorted({n for inst, d in devs.items() if _is_wiring_cap(inst, d)
+                   for n in d["nets"] if n != net_of(n) and net_of(n) in wired})
+    return out + [(CAPS, -1, n) for n in caps]
 
 
 def pin_netlist(text: str, pin_list, where: str) -> str:
@@ -460,6 +478,15 @@ def pin_netlist(text: str, pin_list, where: str) -> str:
     head, end = netlist.subckt_span(lines, where)
     new = []
     for k, (inst, i, node) in enumerate(pin_list):
+        if inst == CAPS:   # every wiring capacitor to another net on `node` moves behind the source
+            for j in range(head + 1, end):
+                words = lines[j].split()
+                if len(words) == 4 and words[0][0] in "Cc" and node in words[1:3] and _is_value(words[3]) \
+                        and net_of(words[1]) != net_of(words[2]):
+                    words[words.index(node, 1)] = f"{node}_p{k}"
+                    lines[j] = " ".join(words)
+            new.append(f"Vpin_p{k} {node}_p{k} {node} dc 0 ac 0")
+            continue
         j = next(j for j in range(head + 1, end) if lines[j].split()[:1] == [inst])
         words = lines[j].split()
         if words[1 + i] != node:
@@ -567,7 +594,6 @@ def wire_sources(dut: Path, pin_list, Y: dict, dY: dict, psd: dict, npts: int, f
     """
     kT4 = 4 * K_B * (temp_c + 273.15)
     pf = pin_freqs(f0)
-    omega = 2 * math.pi * np.array(pf)[:, None]
     by_net: dict = {}
     for k, (inst, i, node) in enumerate(pin_list):
         by_net.setdefault(net_of(node), {}).setdefault(node, []).append(k)
@@ -576,22 +602,11 @@ def wire_sources(dut: Path, pin_list, Y: dict, dY: dict, psd: dict, npts: int, f
     for inst, tr in treat.items():
         if tr.kind == "wire":
             groups.setdefault(tr.reads[0], []).append(inst)
-    # the wiring capacitors from a net's sub-node to another net: a current j w C v that leaves the
-    # net (its held node supplies it) and enters the other (its held node takes it; none at AC ground)
-    caps: dict = {}   # sub-node -> {held node: C (F) into it per volt at the sub-node}
-    for inst, d in netlist.subckt_devices(dut).items():
-        if treat[inst.upper()].kind == "noiseless" and inst[0] in "Cc" and len(d["nets"]) == 2 and _is_value(d["model"]):
-            for x, y in (d["nets"], d["nets"][::-1]):
-                if x != net_of(x) and net_of(x) != net_of(y):
-                    cx = caps.setdefault(x, {})
-                    for n, s in ((net_of(x), -1), (net_of(y), 1)):
-                        if n in NODES:
-                            cx[n] = cx.get(n, 0.0) + s * netlist.spice_value(d["model"])
     out, worst = [], {}
     for net, insts in groups.items():
         read = {n: sum(np.array([psd[p, n][r] for p in range(npts)]) for r in insts) for n in NODES}
         top = max(float(v.max()) for v in read.values())
-        nodes = sorted(set(by_net.get(net, {})) | {x for x in caps if net_of(x) == net})
+        nodes = sorted(by_net.get(net, {}))
         if not nodes:   # wiring with no device pin and no capacitor to another net
             if top > 0:
                 raise NoiseError(f"{run_dir}: the wiring of {net} reaches no device and no other net, yet "
@@ -603,11 +618,11 @@ def wire_sources(dut: Path, pin_list, Y: dict, dY: dict, psd: dict, npts: int, f
         M = M[np.ix_(order, order)]
         L, D = _ldl(M)
         pins_of = by_net.get(net, {})
-        Yn = {n: np.array([sum((Y[k, n] for k in pins_of.get(j, ())), 1j * omega * caps.get(j, {}).get(n, 0.0)
-                               + np.zeros((len(pf), npts))) for j in nodes]) for n in NODES}  # (nodes, f, points)
-        # the capacitors' C does not change along the cycle: no term of theirs
-        dC = {n: conversion(np.array([sum((dY[k, n] for k in pins_of.get(j, ())), np.zeros((len(pf), npts), complex))
-                                      for j in nodes]), f0) for n in NODES}
+        Yn = {n: np.array([sum((Y[k, n] for k in pins_of.get(j, ())), np.zeros((len(pf), npts), complex))
+                           for j in nodes]) for n in NODES}  # (nodes, f, points)
+        # the wiring capacitors' C does not change along the cycle: no v dC/dt of theirs
+        dC = {n: conversion(np.array([sum((dY[k, n] for k in pins_of.get(j, ()) if pin_list[k][0] != CAPS),
+                                          np.zeros((len(pf), npts), complex)) for j in nodes]), f0) for n in NODES}
         qs = {n: sum(D[k] * np.abs(np.tensordot(L[:, k], Yn[n], axes=1)) ** 2 for k in range(len(nodes))) for n in NODES}
         lf = np.log(_freqs())
         for n in NODES:

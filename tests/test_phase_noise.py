@@ -324,14 +324,18 @@ def test_an_rc_views_devices_are_read_as_their_nets(tmp_path):
         "RW0": ("tail",), "RW1": ("vss",), "RW2": ("outp",), "RW3": ("outn",)}
     # without the bias, the extracted orientation stands (the channel is the same current)
     assert device_noise.treatments(dut)["XM1"].reads[0] == ("XM1 channel", "tail", {"tail": 1, "outp": -1})
-    # the pins: device terminals on sub-nodes of nets with wires (iref and vtune have none here)
+    # the pins: device terminals on sub-nodes of nets with wires (iref and vtune have none here),
+    # then one pin per such sub-node that wiring capacitors to other nets hang on
     assert device_noise.pins(dut) == [("XM1", 0, "tail.t1"), ("XM1", 1, "outn.t6"), ("XM1", 2, "outp.t0"),
                                       ("XM1", 3, "vss.t1"), ("XM3", 0, "tail.t7"), ("XM3", 2, "vss.t19"),
                                       ("XM3", 3, "vss.t22"), ("XL1", 1, "outp.xtrm1_lb"), ("XC1", 0, "outp.t4"),
-                                      ("XC1", 1, "outn.t0"), ("XC3", 0, "outp.xtrm0_g1"), ("XC3", 2, "outn.xtrm0_g2")]
+                                      ("XC1", 1, "outn.t0"), ("XC3", 0, "outp.xtrm0_g1"), ("XC3", 2, "outn.xtrm0_g2"),
+                                      (device_noise.CAPS, -1, "outp.n16")]
     text = device_noise.pin_netlist(RC_VIEW, device_noise.pins(dut)[:2], "here")
     assert "XM1 tail.t1_p0 outn.t6_p1 outp.t0 vss.t1 sg13_lv_nmos" in text
     assert "Vpin_p1 outn.t6_p1 outn.t6 dc 0 ac 0\n.ends" in text
+    text = device_noise.pin_netlist(RC_VIEW, device_noise.pins(dut)[-1:], "here")
+    assert "Cw0 iref outp.n16_p0 0.0001f" in text and "Vpin_p0 outp.n16_p0 outp.n16 dc 0 ac 0\n.ends" in text
     assert isf.missing_nodes(dut) == []
     dut.write_text(RC_VIEW.replace("Cw0 iref", "Cw0 iref.n0"))
     assert isf.missing_nodes(dut) == ["iref"]              # no bare iref: nothing to kick or hold
