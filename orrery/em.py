@@ -310,6 +310,15 @@ end
     return out
 
 
+def worst_deviation(table: EmTable, z_model) -> tuple[float, float]:
+    """The largest |model / EM - 1| in L and in Q over F_CHECK and every corner."""
+    pts = [(figures(f, z_model(c, f)), figures(f, z)) for c in table.rows for f, z in table.z_dm(c)
+           if F_CHECK[0] <= f <= F_CHECK[1]]
+    if not pts:
+        raise EmError(f"the table has no frequency in {F_CHECK[0] / 1e9:g}-{F_CHECK[1] / 1e9:g} GHz")
+    return tuple(max(abs(m[i] / e[i] - 1) for m, e in pts) for i in (0, 1))
+
+
 def coil_statement(coil: dict, table: EmTable | None = None, f: float = 20e9) -> str:
     """The specification's inductor statement: the coil model's L and Q per corner at f, their
     source (this bench's table) and how far the model sits from it (Markdown)."""
@@ -326,10 +335,12 @@ def coil_statement(coil: dict, table: EmTable | None = None, f: float = 20e9) ->
         cells.append(f"{c} ({table.sheet[c] * 1e3:g} mOhm/sq): L {ind.inductance(f) * 1e12:.1f} pH, "
                      f"Q {ind.q_at(f):.1f} (EM {l_em * 1e12:.1f} pH, {q_em:.1f})")
     ind = Inductor2(*g)
-    worst = model_failures(table, lambda c, fx: Inductor2(*g, table.sheet[c]).z(fx))
-    devs = [max(abs(figures(fx, Inductor2(*g, table.sheet[c]).z(fx))[i] / figures(fx, z)[i] - 1)
-                for c in table.rows for fx, z in table.z_dm(c) if F_CHECK[0] <= fx <= F_CHECK[1])
-            for i in (0, 1)]
+
+    def z_model(c, fx):
+        return Inductor2(*g, table.sheet[c]).z(fx)
+
+    worst = model_failures(table, z_model)
+    devs = worst_deviation(table, z_model)
     return (f"Coil model at {f / 1e9:g} GHz, per side, as the core uses the coil (LA on vdd): "
             + "; ".join(cells) + ". "
             f"Source: our Palace EM bench of the coil as placed (orrery/em.py, `make em`; "

@@ -178,7 +178,7 @@ flow's extracted view with wiring capacitance only (the tank here is the kit's p
 
 | part | figure |
 |---|---|
-| coil (our lumped model, d 100 um, w 10 um) | L {p['inductor']['L_H'] * 1e12:.1f} pH, Q {p['inductor']['Q']:.2f} (with its substrate branch) |
+| coil (our lumped model fitted to the EM, d {p['sizes']['coil_d']}, w {p['sizes']['coil_w']}) | L {p['inductor']['L_H'] * 1e12:.1f} pH, Q {p['inductor']['Q']:.2f} (with its substrate branch) |
 | varactor at vtune 1.2 V (gates at VDD) | C {v12['C_F'] * 1e15:.1f} fF, Q {v12['Q']:.1f} |
 | cmim (one of two) | C {p['cmim']['C_F'] * 1e15:.2f} fF, Q {p['cmim']['Q']:.0f} |
 | passive tank at vtune 1.2 V | f_res {p['tank']['f_res_Hz'] / 1e9:.3f} GHz, R_d {p['tank']['R_d_ohm']:.0f} ohm, Q {h['Q']:.2f} (phase slope) / {h['Q_parts']:.2f} (from the parts) |

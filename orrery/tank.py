@@ -180,14 +180,19 @@ def tank_point(vtune: float, p: dict) -> dict:
     caps = {x: cap(fr, at(*p[x], fr)) for x in ("var", "c1", "c2")}
     c_total = sum(c["C_F"] for c in caps.values())
     part = {f"p_{x}": c["C_F"] / c_total for x, c in caps.items()}
-    # exact at f_res: G/B_C = 1/Q_L + sum p_i/Q_i. The phase slope differs from it by the
-    # parts' own dispersion (order 1/Q_L^2), which is why the two are compared
+    # lumped at f_res: G/B_C = 1/Q_L + sum p_i/Q_i, each part taken as a fixed L or C. The
+    # phase slope (Q_phase, what locking and phase noise see) is steeper by the parts'
+    # dispersion: the coil's L rises towards its self-resonance (about 78 GHz on the EM), 8 %
+    # at 21 GHz. Q_parts is the phase slope of the parts' own sum, Y_ind/2 + Y_var + Y_c1 + Y_c2
+    # (measured one by one), which the whole tank's must equal
     inv_q = 1 / ind["Q"] + sum(part[f"p_{x}"] / c["Q"] for x, c in caps.items())
+    fs, ysum = p["ind"][0], p["ind"][1] / 2 + sum(p[x][1] for x in ("var", "c1", "c2"))
+    q_parts = fr * float(CubicSpline(fs, ysum.imag)(fr, 1)) / (2 * at(fs, ysum, fr).real)
     l_d = 2 * ind["L_H"]  # the two coils in series, differentially
-    return {"vtune_V": vtune, **res, "Q_parts": 1 / inv_q, "C_total_F": c_total, "L_d_H": l_d,
-            "f_lc_Hz": 1 / (2 * math.pi * math.sqrt(l_d * c_total)), "Q_L": ind["Q"],
+    return {"vtune_V": vtune, **res, "Q_parts": q_parts, "Q_lumped": 1 / inv_q, "C_total_F": c_total,
+            "L_d_H": l_d, "f_lc_Hz": 1 / (2 * math.pi * math.sqrt(l_d * c_total)), "Q_L": ind["Q"],
             "Q_var": caps["var"]["Q"], "C_var_F": caps["var"]["C_F"], **part,
-            "QwL_d_ohm": res["Q_phase"] * w * l_d}
+            "QwL_d_ohm": inv_q ** -1 * w * l_d}
 
 
 def tank(run_dir: Path, corner: kit.Corner, sizes: dict) -> list[dict]:

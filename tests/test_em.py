@@ -134,6 +134,18 @@ def test_model_check_just_past_each_limit(side, term):
     assert not em.model_failures(t, lambda c, f: _z(f, l0 * (1.5 if f == 10e9 else 1), q0))
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_deviation_is_the_largest(order):
+    """The statement's worst deviation: two corners off by 1 % and 3 % (L) and 4 % and 2 % (Q),
+    in both orders: it reports 3 % and 4 %, never the smaller."""
+    f0, l0, q0 = 20e9, 250e-12, 16.0
+    corners = list(kit.CORNERS)[:2]
+    t = em.EmTable({}, {c: [(f0, _z(f0, l0, q0), 0j)] for c in corners}, {})
+    off = dict(zip(corners, [(1.01, 0.96), (0.97, 1.02)][::order]))
+    dl, dq = em.worst_deviation(t, lambda c, f: _z(f, l0 * off[c][0], q0 * off[c][1]))
+    assert dl == pytest.approx(0.03, rel=1e-6) and dq == pytest.approx(0.04, rel=1e-6)
+
+
 @pytest.mark.parametrize("side", [-1, 1])
 @pytest.mark.parametrize("term", ["L", "Q"])
 def test_coarse_judge_just_past_each_limit(side, term):

@@ -92,7 +92,8 @@ def test_planted_leeson_faults_are_caught(h, tank_noise_db, fault):
 def test_tank_figures_hold_together(h):
     assert h["Q"] == pytest.approx(h["Q_parts"], rel=0.02)  # two extractions (test_tank.py too)
     assert 0.5 < h["eta_i"] < 0.8  # hard switching gives 2/pi = 0.64
-    assert h["eta_v"] < 1.0 and h["RT_ohm"] == pytest.approx(h["R_d_ohm"] / 2)
+    # each drain swings about VDD (the coils' level) and must stay above ground: A_d < 2 VDD
+    assert h["eta_v"] < 2.0 and h["RT_ohm"] == pytest.approx(h["R_d_ohm"] / 2)
     lo, hi = h["core"]["band_sch_ghz"]
     est_lo, est_hi = (f / 1e9 for f in h["band_est_Hz"])  # against the measured schematic band
     assert est_lo == pytest.approx(lo, rel=0.03) and est_hi == pytest.approx(hi, rel=0.03)

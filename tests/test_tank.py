@@ -103,12 +103,13 @@ def test_inductor_against_its_formulas(tt):
     r, _ = tt
     s = r["sizes"]
     ind = Inductor2(*(spice_value(s[k]) for k in ("coil_w", "coil_s", "coil_d")), int(s["coil_nr"]))
-    series = ind.r_series() + 1j * W * ind.inductance()
-    shunt = 2 * ind.r_sub() + 1 / (1j * W * ind.c_ox() / 2)  # the LB end's substrate branch
+    # from the model's elements: Ls, Rdc, R1 || L1 in series; the LB end's substrate branch
+    series = 1j * W * ind.ls() + ind.r_dc() + 1 / (1 / ind.r1() + 1 / (1j * W * ind.l1()))
+    shunt = ind.r_sub() + 1 / (1j * W * ind.c_end())
     z = 1 / (1 / series + 1 / shunt)
     assert r["inductor"]["L_H"] == pytest.approx(z.imag / W, rel=2e-3)
     assert r["inductor"]["Q"] == pytest.approx(z.imag / z.real, rel=2e-3)
-    assert r["inductor"]["Q"] < 0.95 * ind.q_at(F)  # the substrate branch does cost Q
+    assert r["inductor"]["Q"] < 0.9 * series.imag / series.real  # the substrate branch does cost Q
 
 
 def test_cmim_against_the_kit_card(tt):
@@ -145,8 +146,9 @@ def test_varactor_sense_and_tank_resonance(tt):
 def test_tank_q_two_ways(tt):
     r, _ = tt
     for t in r["tank_by_vtune"]:
-        assert t["Q_phase"] == pytest.approx(t["Q_parts"], rel=0.01)
-        assert t["R_d_ohm"] == pytest.approx(t["QwL_d_ohm"], rel=0.02)
+        assert t["Q_phase"] == pytest.approx(t["Q_parts"], rel=0.01)    # the tank is its parts
+        assert t["R_d_ohm"] == pytest.approx(t["QwL_d_ohm"], rel=0.02)  # R = Q w L, lumped
+        assert t["Q_phase"] > t["Q_lumped"]  # the coil's dispersion steepens the phase slope
         assert t["p_var"] + t["p_c1"] + t["p_c2"] == pytest.approx(1)
     assert r["tank"] is r["tank_by_vtune"][1] and r["tank"]["vtune_V"] == kit.VDD
 
@@ -157,7 +159,14 @@ def test_doubled_cmim_detunes_tank_as_expected(tt):
     sizes = dict(r["sizes"], c1_m="2")
     moved = tank.tank(root / "tank_c1x2", kit.corner("tt"), sizes)[1]
     c_c1 = base["C_total_F"] * base["p_c1"]
-    expect = base["f_res_Hz"] * math.sqrt(base["C_total_F"] / (base["C_total_F"] + c_c1))
+    # the coil's L falls with f below its self-resonance (the model's, fitted to the EM): the
+    # new resonance where the lower f meets the coil's L there (a few fixed-point steps)
+    s = r["sizes"]
+    coil = Inductor2(*(spice_value(s[k]) for k in ("coil_w", "coil_s", "coil_d")), int(s["coil_nr"]))
+    expect = base["f_res_Hz"]
+    for _ in range(8):
+        expect = base["f_res_Hz"] * math.sqrt(base["C_total_F"] / (base["C_total_F"] + c_c1)
+                                               * coil.inductance(base["f_res_Hz"]) / coil.inductance(expect))
     shift, want = moved["f_res_Hz"] - base["f_res_Hz"], expect - base["f_res_Hz"]
     assert want < -0.02 * base["f_res_Hz"]
     assert shift == pytest.approx(want, rel=0.03)

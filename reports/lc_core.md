@@ -8,11 +8,8 @@ closed; metal connectivity PASS
 (every net one piece of metal, the ring tied to vss by metal); exact device parameters
 PASS. Core size 25.9 um x 25.6 um.
 
-Tank coils: two inductor2 PCells (w 10 um, s 2.1 um, d 100 um, 1 turn(s)), simulated with our
-lumped model (models/inductor.lib, orrery/inductor.py): L 256.4 pH,
-series R 2.20 ohm at 20 GHz, Q = wL/R 14.7 at 20 GHz (typical TopMetal2 sheet;
-tt 11 mOhm/sq Q 14.7, ss 15 mOhm/sq Q 12.4, ff 7 mOhm/sq Q 18.5),
-Cox 40.4 fF.
+Tank coils: two inductor2 PCells (w 10 um, s 2.1 um, d 112 um, 1 turn(s)).
+Coil model at 20 GHz, per side, as the core uses the coil (LA on vdd): tt (11 mOhm/sq): L 257.5 pH, Q 16.3 (EM 258.2 pH, 16.2); ss (15 mOhm/sq): L 258.7 pH, Q 14.3 (EM 260.1 pH, 14.3); ff (7 mOhm/sq): L 256.0 pH, Q 19.7 (EM 255.6 pH, 19.4). Source: our Palace EM bench of the coil as placed (orrery/em.py, `make em`; tests/cases/em_core_coil.csv: 2.5 um on conductors, solve_inside_skin, adaptive sweep 10-30 GHz at 1 GHz, 4 MPI ranks), the lumped model fitted to it (models/inductor.lib): Ls 231.8 pH, L1 19.3 pH, Rdc 0.51 ohm, R1 1.43 ohm, C_end 21.7 fF, R_sub 15.3 ohm (typical). Model against the EM over 15-25 GHz: L within 0.6%, Q within 3.1% (tolerances 2%, 10%: held).
 
 Extraction (signoff/extract.py, Magic with the kit's tech) at each corner's paired RC corner,
 in two views: C only (wire capacitance) and RC (wire resistance networks too; the spec's
@@ -53,9 +50,9 @@ What the wire resistance costs (RC view against the C-only view of the same extr
 
 | corner | f0 shift (GHz) | amplitude (V) | power (mW) | FoM (dB) |
 |---|---|---|---|---|
-| tt (ngspice()) | -0.205 | 1.136 -> 0.679 | -0.201 | +4.39 |
-| ss (ngspice(hrhc)) | - | 0.876 -> - | -0.377 | - | RC view does not oscillate
-| ff (ngspice(lrlc)) | -0.043 | 1.295 -> 0.996 | -0.083 | -2.34 |
+| tt (ngspice()) | -0.131 | 1.289 -> 0.807 | -0.163 | +1.54 |
+| ss (ngspice(hrhc)) | - | 1.097 -> - | -0.416 | - | RC view does not oscillate
+| ff (ngspice(lrlc)) | -0.020 | 1.421 -> 1.087 | -0.070 | -0.92 |
 
 Benches: benches/core_tran.spice (vtune 1.2 V) and benches/core_tune.spice (vtune 0 to 2.4 V
 in 0.4 V steps), 16 ns transient at 0.5 ps maximum step, measured over 10-16 ns.
@@ -63,15 +60,15 @@ VDD 1.2 V, Iref 250 uA (drawn from VDD and counted in the power).
 
 | corner | view | f0 @ 1.2 V (GHz) | diff. amplitude (V peak) | power (mW) | band 0..2.4 V (GHz) | range (%) | L(1 MHz) (dBc/Hz) | FoM (dBc/Hz) | 1/f^3 corner (kHz) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt (mos_tt, cap_typ, 27 C) | schematic | 20.907 | 1.175 | 3.590 | 19.60 - 23.67 | 20.3 | - | - | - |
-| tt (mos_tt, cap_typ, 27 C, ngspice()) | extracted, C only | 19.746 | 1.136 | 3.594 | 18.63 - 22.05 | 17.1 | -104.1 | -184.5 | 547 |
-| tt (mos_tt, cap_typ, 27 C, ngspice()) | extracted, RC | 19.542 | 0.679 | 3.393 | 18.48 - 22.03 | 17.8 | -99.6 | -180.1 | 360 |
-| ss (mos_ss, cap_wcs, 125 C) | schematic | 20.950 | 0.954 | 3.280 | 19.69 - 23.57 | 19.4 | - | - | - |
-| ss (mos_ss, cap_wcs, 125 C, ngspice(hrhc)) | extracted, C only | 19.639 | 0.876 | 3.262 | 18.59 - 21.79 | 16.0 | -102.6 | -183.3 | 102 |
-| ss (mos_ss, cap_wcs, 125 C, ngspice(hrhc)) | extracted, RC | - (does not oscillate) | - | 2.885 | - - - | - | - | - | - |
-| ff (mos_ff, cap_bcs, -40 C) | schematic | 20.779 | 1.325 | 3.694 | 19.42 - 23.69 | 21.3 | - | - | - |
-| ff (mos_ff, cap_bcs, -40 C, ngspice(lrlc)) | extracted, C only | 19.752 | 1.295 | 3.689 | 18.58 - 22.22 | 18.2 | -102.8 | -183.0 | 1939 |
-| ff (mos_ff, cap_bcs, -40 C, ngspice(lrlc)) | extracted, RC | 19.709 | 0.996 | 3.606 | 18.57 - 22.30 | 18.6 | -105.0 | -185.4 | 180 |
+| tt (mos_tt, cap_typ, 27 C) | schematic | 20.799 | 1.304 | 3.582 | 19.58 - 23.27 | 18.4 | - | - | - |
+| tt (mos_tt, cap_typ, 27 C, ngspice()) | extracted, C only | 19.722 | 1.289 | 3.586 | 18.67 - 21.80 | 15.7 | -104.4 | -184.7 | 1144 |
+| tt (mos_tt, cap_typ, 27 C, ngspice()) | extracted, RC | 19.591 | 0.807 | 3.423 | 18.58 - 21.83 | 16.2 | -102.7 | -183.2 | 177 |
+| ss (mos_ss, cap_wcs, 125 C) | schematic | 20.830 | 1.127 | 3.307 | 19.66 - 23.15 | 17.4 | - | - | - |
+| ss (mos_ss, cap_wcs, 125 C, ngspice(hrhc)) | extracted, C only | 19.627 | 1.097 | 3.307 | 18.64 - 21.55 | 14.6 | -105.8 | -186.5 | 43 |
+| ss (mos_ss, cap_wcs, 125 C, ngspice(hrhc)) | extracted, RC | - (does not oscillate) | - | 2.891 | 20.91 - 21.33 | 2.1 | - | - | - |
+| ff (mos_ff, cap_bcs, -40 C) | schematic | 20.730 | 1.431 | 3.678 | 19.46 - 23.35 | 19.5 | - | - | - |
+| ff (mos_ff, cap_bcs, -40 C, ngspice(lrlc)) | extracted, C only | 19.772 | 1.421 | 3.679 | 18.66 - 22.02 | 16.8 | -104.3 | -184.5 | 1921 |
+| ff (mos_ff, cap_bcs, -40 C, ngspice(lrlc)) | extracted, RC | 19.751 | 1.087 | 3.609 | 18.68 - 22.10 | 17.1 | -105.1 | -185.5 | 601 |
 
 ![tuning curves](lc_core_tuning.png)
 
@@ -82,23 +79,23 @@ SPECIFICATION  (per corner: figure on the row's view [figure on the other view])
 
 row                class                limit                  brief                tt                ss                ff  status
 ----------------------------------------------------------------------------------------------------------------------------------
-tuning_range       binding            >= 10 % >= 10 %, covers 19-21 GHz    17.77 [ 20.34]        - [     -]    18.63 [ 21.35]  unmet
-core_power         binding           <= 10 mW               <= 10 mW    3.393 [  3.59]        - [     -]    3.606 [ 3.694]  unmet
-core_fom           binding     <= -182 dBc/Hz         <= -182 dBc/Hz   -180.1 [     -]        - [     -]   -185.4 [     -]  unmet
+tuning_range       binding            >= 10 % >= 10 %, covers 19-21 GHz    16.23 [ 18.44]        - [     -]    17.09 [ 19.48]  unmet
+core_power         binding           <= 10 mW               <= 10 mW    3.423 [ 3.582]        - [     -]    3.609 [ 3.678]  unmet
+core_fom           binding     <= -182 dBc/Hz         <= -182 dBc/Hz   -183.2 [     -]        - [     -]   -185.5 [     -]  unmet
 quad_pn_gain       binding          >= 5.2 dB              >= 5.2 dB        - [     -]        - [     -]        - [     -]  not measured
 ring_lock          binding  >= 4 cores locked             all 4 lock        - [     -]        - [     -]        - [     -]  not measured
 mc_trim_penalty    binding          <= 0.8 dB              <= 0.8 dB        - [     -]                                      not measured
-core_fom_stretch   stretch     <= -188 dBc/Hz         <= -188 dBc/Hz   -180.1 [     -]                                      unmet
+core_fom_stretch   stretch     <= -188 dBc/Hz         <= -188 dBc/Hz   -183.2 [     -]                                      unmet
 quad_pn_stretch    stretch     <= -117 dBc/Hz         <= -117 dBc/Hz        - [     -]                                      not measured
 FROZEN: 8 of 8 rows; limits changed from the brief: none (hand analysis: reports/hand_analysis.md)
 
 UNMET LIST (8 rows; released = false; gates nothing until the first release)
   - tuning_range [binding] unmet: ss: the extracted view does not oscillate (core_tran at ss: no oscillation at vtune 1.2 V)
   - core_power [binding] unmet: ss: the extracted view does not oscillate (core_tran at ss: no oscillation at vtune 1.2 V)
-  - core_fom [binding] unmet: tt: -180.1 dBc/Hz is not <= -182; ss: the extracted view does not oscillate (core_tran at ss: no oscillation at vtune 1.2 V)
+  - core_fom [binding] unmet: ss: the extracted view does not oscillate (core_tran at ss: no oscillation at vtune 1.2 V)
   - quad_pn_gain [binding] not measured: not yet measured on the extracted view at any corner; bench: (quad-core phase-noise bench: later issue)
   - ring_lock [binding] not measured: not yet measured on the extracted view at any corner; bench: benches/coupling/cores.spice: four transistor-level cores in a ring at the model's worst pattern (orrery/coupling.py; schematic view today, the extracted view comes with the layout)
   - mc_trim_penalty [binding] not measured: not yet measured on the extracted view at any corner; bench: (Monte Carlo with trim: later issue, make mc)
-  - core_fom_stretch [stretch] unmet: tt: -180.1 dBc/Hz is not <= -188
+  - core_fom_stretch [stretch] unmet: tt: -183.2 dBc/Hz is not <= -188
   - quad_pn_stretch [stretch] not measured: not yet measured on the extracted view at any corner; bench: (quad-core phase-noise bench: later issue)
 ```
