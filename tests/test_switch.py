@@ -1,7 +1,7 @@
 """The coupling switch cell's figures (orrery/switch.py) and their independent checks.
 
 Benches run once per session in a pytest temporary folder (not build/): the drawn cell at
-W 18 um at tt (with the small- and large-signal transients) and at ss and ff (.ac, op, Ron),
+W 20 um at tt (with the small- and large-signal transients) and at ss and ff (.ac, op, Ron),
 and the cell with its well diodes reversed (a planted fault). About 27 s wall, 48 s CPU,
 on 2 cores.
 """
@@ -15,7 +15,7 @@ import pytest
 
 from orrery import kit, netlist, switch
 
-W_DRAWN = 18.0  # um per side: 2 x 9u in the schematic
+W_DRAWN = 20.0  # um per side: 2 x 10u in the schematic
 
 
 @pytest.fixture(scope="module")
@@ -63,8 +63,8 @@ def test_pairs_rejects_a_pair_that_is_not_mirrored(cell):
     with pytest.raises(ValueError, match="not a mirrored pair"):
         switch.pairs(text)
     with pytest.raises(ValueError, match="differ in size"):
-        switch.pairs(cell.read_text().replace("XMP2 sp_j gp sp_i wp sg13_hv_pmos w=9u",
-                                              "XMP2 sp_j gp sp_i wp sg13_hv_pmos w=8u"))
+        switch.pairs(cell.read_text().replace("XMP2 sp_j gp sp_i wp sg13_hv_pmos w=10u",
+                                              "XMP2 sp_j gp sp_i wp sg13_hv_pmos w=9u"))
 
 
 def test_variant_resizes_only_the_switch(cell):

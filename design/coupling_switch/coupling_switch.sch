@@ -29,7 +29,7 @@ C {lab_pin.sym} 100 -30 0 0 {name=l3 sig_type=std_logic lab=outp_j}
 C {lab_pin.sym} 100 30 0 0 {name=l4 sig_type=std_logic lab=sp_j}
 C {sg13g2_pr/sg13_hv_pmos.sym} 250 0 0 0 {name=MP1
 l=0.4u
-w=9u
+w=10u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -40,7 +40,7 @@ C {lab_pin.sym} 270 -30 0 1 {name=l7 sig_type=std_logic lab=sp_j}
 C {lab_pin.sym} 270 0 0 1 {name=l8 sig_type=std_logic lab=wp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MP2
 l=0.4u
-w=9u
+w=10u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -115,7 +115,7 @@ C {lab_pin.sym} 100 370 0 0 {name=l25 sig_type=std_logic lab=outn_j}
 C {lab_pin.sym} 100 430 0 0 {name=l26 sig_type=std_logic lab=sn_j}
 C {sg13g2_pr/sg13_hv_pmos.sym} 250 400 0 0 {name=MN1
 l=0.4u
-w=9u
+w=10u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -126,7 +126,7 @@ C {lab_pin.sym} 270 370 0 1 {name=l29 sig_type=std_logic lab=sn_j}
 C {lab_pin.sym} 270 400 0 1 {name=l30 sig_type=std_logic lab=wn}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 400 0 0 {name=MN2
 l=0.4u
-w=9u
+w=10u
 ng=2
 m=1
 model=sg13_hv_pmos
