@@ -53,6 +53,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, ltv, netlist, ngspice, phase_noise, tank, write_atomic
+from .inductor import Inductor2
 from .tank import K_B
 
 CORE_SCH = kit.REPO / "design" / "core" / "lc_core.sch"
@@ -305,7 +306,7 @@ def core_tran(run_dir: Path, dut: Path, corner: str) -> dict:
 # --- gates ----------------------------------------------------------------------------
 LOAD_TOL = 0.10       # the loaded core's amplitude drop and frequency shift against those of its
                       # linear equivalent (the .ac's in-phase shunt as ideal R and C), relative
-DF_FORMULA_TOL = 0.10  # df/f against -links Ccm/(2 C_se), relative
+DF_FORMULA_TOL = 0.10  # df/f against -links Ccm/(2 C_se (1 + dlnL/dlnf / 2)), relative
 NYQUIST_F = (1e9, 2e10, 4e10)   # Hz, where device_noise's switch reading must be 4kT Re Y
 NYQUIST_TOL = 0.05    # relative (PSP's induced gate noise departs from Nyquist above about 50 GHz)
 PEN_TOL_DB = 0.15     # the tank's 1/f^2 penalty without the channels beyond [lo, hi] of the prediction
@@ -325,7 +326,7 @@ def loading_failures(meas: dict, lin: dict, formula: dict | None = None) -> list
     if formula is not None:
         r = meas["df_f"] / formula["df_f"] if formula["df_f"] else float("nan")
         if not abs(r - 1) <= DF_FORMULA_TOL:
-            out.append(f"frequency shift {meas['df_f'] * 100:+.2f} % against -links Ccm/(2 C_se) = "
+            out.append(f"frequency shift {meas['df_f'] * 100:+.2f} % against -links Ccm/(2 C_se (1 + dlnL/dlnf / 2)) = "
                        f"{formula['df_f'] * 100:+.2f} % ({r:.3f}x, limit 1 +- {DF_FORMULA_TOL:g})")
     return out
 
@@ -503,7 +504,13 @@ def measure_corner(root: Path, corner: str, core_nl: Path, switch_nl: Path, load
     rt = tk["Q_phase"] * w0 * tk["L_d_H"] / 2
     c_se = 1 / (w0 ** 2 * tk["L_d_H"] / 2)
     g, ccm = y.real, y.imag / w0
-    formula = {"amp_ratio": 1 / (1 + g * rt), "df_f": -ccm / (2 * c_se)}
+    # the coil's L rises with f towards its self-resonance (the EM-fitted model): the tank's
+    # susceptance slope is 2 C_se (1 + (1/2) dlnL/dlnf), and an added C moves f by that much less
+    c = netlist.subckt_devices(core_nl)["XL1"]
+    coil = Inductor2(*(netlist.spice_value(c[k]) for k in ("w", "s", "d")), int(c["nr_r"]),
+                     kit.corner(corner).tm2_rsq)
+    dlnl = math.log(coil.inductance(1.01 * tb["f0"]) / coil.inductance(0.99 * tb["f0"])) / math.log(1.01 / 0.99)
+    formula = {"amp_ratio": 1 / (1 + g * rt), "df_f": -ccm / (2 * c_se) / (1 + dlnl / 2), "dlnL_dlnf": dlnl}
     rel = {k: {"amp_drop": 1 - tran[k]["amp"] / tb["amp"], "df_f": tran[k]["f0"] / tb["f0"] - 1}
            for k in ("loaded", "linear")}
     lo, hi = bounds(tran["linear"]["amp"] / tb["amp"], tran["linear"]["f0"] / tb["f0"], g * rt)

@@ -220,7 +220,7 @@ def test_cross_spectrum_errors():
 def test_loaded_core_oscillates_and_is_loaded_as_its_shunt(tt):
     """The loaded core oscillates; its amplitude drop and frequency shift are those of its
     linear equivalent (the switch cells' in-phase shunt from .ac, as ideal R and C), and the
-    shift is -links Ccm/(2 C_se) of a tank of the core's L."""
+    shift is -links Ccm/(2 C_se) of a tank of the core's L, less by half the coil's dlnL/dlnf."""
     f = tt.figures
     assert tt.tran["loaded"]["amp"] > 0.5 and 15 < f["loaded"]["f0_ghz"] < 25
     assert lc.loading_failures(f["relative"]["loaded"], f["relative"]["linear"], f["formula"]) == []
