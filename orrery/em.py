@@ -363,9 +363,14 @@ def coarse_check(out: Path, table: EmTable | None = None) -> dict:
     table = table or read_table()
     out = Path(out)
     gds = core_layout(out / "core")
-    em_window(gds, out / "coil_em.gds")
+    ports = em_window(gds, out / "coil_em.gds")
     (f, z11, z21), = solve(out / "coil_em.gds", out / "coarse", COARSE, kit.CORNERS["tt"].tm2_rsq)
-    return judge_coarse(f, z11 - z21, at(table.z_dm("tt"), f))
+    return judge_coarse(f, z11 - z21, at(table.z_dm("tt"), f)) | {"ports_um": ports_text(ports)}
+
+
+def ports_text(ports: dict) -> str:
+    """The port boxes as the table's header records them."""
+    return "; ".join(f"{k}: {', '.join(f'{v:g}' for v in b)}" for k, b in ports.items())
 
 
 def judge_coarse(f: float, z_run: complex, z_table: complex) -> dict:
@@ -395,7 +400,7 @@ def converged(out: Path) -> Path:
         "what": "Z11, Z21 (ohm) of the core's two coils as placed (orrery/em.py), port k from the "
                 "outp / outn block to the vdd bar; Z_dm = Z11 - Z21 per side",
         "coil": " ".join(f"{k}={coil[k]}" for k in ("w", "s", "d", "nr_r") if k in coil),
-        "ports_um": "; ".join(f"{k}: {', '.join(f'{v:g}' for v in b)}" for k, b in ports.items()),
+        "ports_um": ports_text(ports),
         "mesh": f"{CONVERGED.cell:g} um on conductors, solve_inside_skin, adaptive sweep "
                 f"{FSTART / 1e9:g}-{FSTOP / 1e9:g} GHz at 1 GHz, {CONVERGED.cores} MPI ranks",
         "stack": "benches/em/sg13g2_stack.xml (process specification values)",

@@ -204,3 +204,4 @@ def test_coarse_palace_run_agrees_with_the_table(table, scratch):
     r = em.coarse_check(scratch / "coarse", table)
     record("em_coarse", {k: r[k] for k in ("L_run", "Q_run", "L_table", "Q_table", "dL", "dQ", "pass")})
     assert r["pass"], r
+    assert r["ports_um"] == table.meta["ports_um"], "the layout's ports moved since the table was made"
