@@ -14,6 +14,7 @@ import json
 import shutil
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -115,30 +116,43 @@ def run(out: Path = kit.BUILD / "main", write_report: bool = True,
         raise FlowError(f"device parameters: {dp['reason']}")
     step("connectivity and device parameters")
 
-    for c, corner in kit.CORNERS.items():   # each device corner with its paired RC corner
-        x = extract.extract(gds, TOP, sim_net, out / "extract" / c, style=corner.rc_style)
+    # each device corner with its paired RC corner, side by side (single-threaded Magic and
+    # KLayout runs, each in its own folder)
+    with ThreadPoolExecutor(max_workers=measure.jobs()) as pool:
+        xs = {c: pool.submit(extract.extract, gds, TOP, sim_net, out / "extract" / c, style=corner.rc_style)
+              for c, corner in kit.CORNERS.items()}
+        xs = {c: f.result() for c, f in xs.items()}
+    for c, x in xs.items():
         res.rc[c] = json.loads(x["report"].read_text())
-        print(f"extraction {c} ({corner.rc_style}): wire R from the port to each device (ohm): "
+        print(f"extraction {c} ({kit.CORNERS[c].rc_style}): wire R from the port to each device (ohm): "
               + "; ".join(f"{n} " + ", ".join(f"{d} {r:.2f}" for d, r in devs.items())
                           for n, devs in res.rc[c]["r_per_net_ohm"].items() if n in ("outp", "outn", "vdd")),
               flush=True)
     step("extraction")
 
     duts = {v: {c: extracted(out, c, v) for c in kit.CORNERS} for v in VIEWS[1:]}
-    res.meas = {"schematic": measure.measure_core(sim_net, out / "sim" / "schematic")}
-    for v in VIEWS[1:]:   # an extracted view that does not start is reported, not an error
-        res.meas[v] = measure.measure_core(duts[v], out / "sim" / v, dead_ok=True)
+    # the three views side by side: one view alone leaves a core idle while its last, longest
+    # tuning sweeps run (an extracted view that does not start is reported, not an error)
+    with ThreadPoolExecutor(max_workers=len(VIEWS)) as pool:
+        futs = {"schematic": pool.submit(measure.measure_core, sim_net, out / "sim" / "schematic")}
+        futs |= {v: pool.submit(measure.measure_core, duts[v], out / "sim" / v, dead_ok=True) for v in VIEWS[1:]}
+        res.meas = {v: f.result() for v, f in futs.items()}
     step("benches")
     # phase noise (LTV: ISF by kicks, device noise at frozen bias) of both extracted views, at
-    # the corners where the view oscillates; a dead corner has no phase noise to measure
-    for v, store, root, want in (("extracted", res.pn, "pn", tuple(kit.CORNERS)),
-                                 ("extracted_c", res.pn_c, "pn_c", c_view_pn)):
-        live = tuple(c for c in want if "dead" not in res.meas[v][c])
-        store.update(phase_noise.measure_corners(out / root, duts[v], live) if live else {})
+    # the corners where the view oscillates; a dead corner has no phase noise to measure. Every
+    # (view, corner) side by side: each begins and ends with a single ngspice run (pilot, noise)
+    pn_views = (("extracted", res.pn, "pn", tuple(kit.CORNERS)), ("extracted_c", res.pn_c, "pn_c", c_view_pn))
+    live = {v: tuple(c for c in want if "dead" not in res.meas[v][c]) for v, _, _, want in pn_views}
+    with ThreadPoolExecutor(max_workers=max(1, sum(map(len, live.values())))) as pool:
+        futs = [(store, pool.submit(phase_noise.measure_corners, out / root, duts[v], (c,)))
+                for v, store, root, _ in pn_views for c in live[v]]
+        for store, f in futs:
+            store.update(f.result())
+    for v, store, root, want in pn_views:
         for c, r in store.items():
             f = r.figures()
             res.meas[v][c].update({k: f[k] for k in phase_noise.FLOW_KEYS})
-        for c in set(want) - set(live):   # measured, and dead: no phase noise
+        for c in set(want) - set(live[v]):   # measured, and dead: no phase noise
             res.meas[v][c].update({k: float("nan") for k in phase_noise.FLOW_KEYS})
     step("phase noise")
     for c in kit.CORNERS:
