@@ -481,10 +481,13 @@ class Loaded:
 def measure_corner(root: Path, corner: str, core_nl: Path, switch_nl: Path, loaded_nl: Path,
                    phases: int = phase_noise.PHASES_CI, links: int = LINKS, well_lines=None) -> Loaded:
     """Bare and loaded core at one corner: LTV phase noise, the loading against its in-phase
-    shunt, the switch noise against its Nyquist level. At most two ngspice runs at a time."""
+    shunt, the switch noise against its Nyquist level. The two LTV runs go side by side with
+    the short benches (each begins and ends with a single ngspice run: pilot, noise)."""
     root = Path(root)
     c = kit.corner(corner)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pn_pool, ThreadPoolExecutor(max_workers=2) as pool:
+        f_bare = pn_pool.submit(phase_noise.measure_core, root / "bare", core_nl, corner, phases)
+        f_loaded = pn_pool.submit(phase_noise.measure_core, root / "loaded", loaded_nl, corner, phases)
         fsh = pool.submit(shunt, root / "shunt", switch_nl, corner, links, well_lines)
         ftk = pool.submit(tank.tank, root / "tank", c, tank.core_sizes(core_nl))
         fb = pool.submit(core_tran, root / "tran_bare", core_nl, corner)
@@ -495,8 +498,7 @@ def measure_corner(root: Path, corner: str, core_nl: Path, switch_nl: Path, load
         fl, fq = (pool.submit(core_tran, root / f"tran_{k}", nl, corner)
                   for k, nl in (("loaded", loaded_nl), ("linear", lin_nl)))
         tran = {"bare": tb, "loaded": fl.result(), "linear": fq.result()}
-    bare = phase_noise.measure_core(root / "bare", core_nl, corner, phases)
-    loaded = phase_noise.measure_core(root / "loaded", loaded_nl, corner, phases)
+        bare, loaded = f_bare.result(), f_loaded.result()
     var = variants(loaded)
     # item 4: the loading against the in-phase shunt (a tank of the core's RT, and the linear equivalent)
     w0 = 2 * math.pi * tb["f0"]
