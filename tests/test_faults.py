@@ -5,6 +5,7 @@ of the schematic CDL, then signed off against the original CDL: the product has 
 import dataclasses
 import re
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -81,11 +82,26 @@ def run_check(check: str, run, gds, cdl, lvs_run: dict) -> tuple[bool, str]:
     raise ValueError(f"check={check!r}: expected one of {DRC}, {LVS}, {RING}, {CONNECTIVITY}, {DEVICE_PARAMS}")
 
 
-@pytest.mark.parametrize("fault", LAYOUT_FAULTS, ids=lambda f: f.name)
-def test_layout_fault(cdl, fault):
+def sign_off(fault, cdl) -> dict:
+    """{check: (caught, message)} of the owner and the isolated checks on the faulty layout."""
     run, gds = build_faulty(fault, cdl)
     lvs_run: dict = {}
-    said = {c: run_check(c, run, gds, cdl, lvs_run) for c in (fault.owner,) + fault.clean}
+    return {c: run_check(c, run, gds, cdl, lvs_run) for c in (fault.owner,) + fault.clean}
+
+
+@pytest.fixture(scope="module")
+def signed_off(cdl):
+    """Every layout fault signed off, two faults at a time, each in its own run folder: every
+    check is one single-threaded tool run (DRC at mp=1), so one fault alone leaves CI's second
+    core idle. {fault name: future}; each test reads its own (an error surfaces there)."""
+    first = sorted(LAYOUT_FAULTS, key=lambda f: DRC not in (f.owner,) + f.clean)  # the long DRC runs
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return {f.name: pool.submit(sign_off, f, cdl) for f in first}
+
+
+@pytest.mark.parametrize("fault", LAYOUT_FAULTS, ids=lambda f: f.name)
+def test_layout_fault(signed_off, fault):
+    said = signed_off[fault.name].result()
     others = "; ".join(f"{c}: {'CAUGHT' if said[c][0] else 'passes'}" for c in fault.clean)
     caught, says = said[fault.owner]
     why = re.search(fault.says, says)  # the summary shows the specific reason, not the first 300 characters
@@ -120,7 +136,8 @@ def test_missized_varactor_flags_tuning_row(need_kit):
     sch.write_text(bad)
     net = netlist.netlist(sch, run)
     assert "Nx=2" in net.read_text()
-    meas = measure.measure_core(net, run / "sim", benches=("tune",))
+    # the three corners' sweeps at once: two workers leave the third alone on one core
+    meas = measure.measure_core(net, run / "sim", benches=("tune",), workers=len(kit.CORNERS))
     row = next(r for r in spec.load().rows if r.id == "tuning_range")
     v = spec.judge(dataclasses.replace(row, view="schematic"), {"schematic": meas})
     record("fault_varactor", {"check": "spec checker", "caught": v.status != "met", "says": "; ".join(v.why)})
