@@ -93,7 +93,25 @@ def test_bad_input_named():
 
 
 # --- (b) the PSD ngspice plays ---------------------------------------------------------------
-def test_played_psd_matches(flow_result):
+SEEDS = {"a": 5, "b": 5, "c": 6}  # test_fixed_seed_reproducible's runs: a and b one seed, c another
+
+
+@pytest.fixture(scope="module")
+def runs(flow_result):
+    """The played-PSD run of the design's own sources (one ngspice run, about 120 s) beside the
+    three short reproducibility runs, two at a time: alone it leaves CI's second core idle.
+    {name: future}; each test reads its own (an error surfaces there)."""
+    from orrery import phase_noise
+    core = flow_result.pn["tt"]
+    srcs = phase_noise.transient_sources(core.noise, core.isf.pilot.f0)
+    dut = flow.extracted(flow_result.out, "tt")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futs = {"psd": pool.submit(nt.source_psd_check, RUNS / "psd", dut, "tt", srcs, seed=11)}
+        return futs | {k: pool.submit(nt.crossings, RUNS / f"seed_{k}", dut, "tt", DEV, 200, seed)
+                       for k, seed in SEEDS.items()}
+
+
+def test_played_psd_matches(flow_result, runs):
     """The design's own sources (each device's cycle-averaged .noise PSD at f0, tt), as
     ngspice plays them: within 0.5 dB of the PSD they stand for, at 0, f0 .. 4 f0."""
     from orrery import phase_noise
@@ -103,7 +121,7 @@ def test_played_psd_matches(flow_result):
     by_name = {phase_noise.tran_name(k): v for k, v in mean.items()}
     for s in srcs:  # each stands for its device's .noise PSD
         assert s.psd == pytest.approx(by_name[s.name], rel=1e-12)
-    checks = nt.source_psd_check(RUNS / "psd", flow.extracted(flow_result.out, "tt"), "tt", srcs, seed=11)
+    checks = runs["psd"].result()
     record("noise_tran_played_psd", {c.name: c.error_db for c in checks})
     bad = nt.psd_failures(checks)
     assert not bad, f"played PSD off by more than {nt.PSD_TOL_DB} dB: {bad}"
@@ -134,12 +152,8 @@ def test_missized_source_caught(dut, monkeypatch):
 
 
 # --- (c) reproducibility ---------------------------------------------------------------------
-def test_fixed_seed_reproducible(dut):
-    jobs = {"a": 5, "b": 5, "c": 6}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futs = {k: pool.submit(nt.crossings, RUNS / f"seed_{k}", dut, "tt", DEV, 200, seed)
-                for k, seed in jobs.items()}
-        tc = {k: f.result()[0] for k, f in futs.items()}
+def test_fixed_seed_reproducible(runs):
+    tc = {k: runs[k].result()[0] for k in SEEDS}
     assert tc["a"].tobytes() == tc["b"].tobytes(), "same seed, different crossing times"
     n = min(len(tc["a"]), len(tc["c"]))
     # 10 fs: far above round-off; another seed's start-up noise moves the phase about 0.7 ps
