@@ -231,14 +231,34 @@ def test_planted_ltv_faults_fail_the_cross_check(pn_cross, flow_result, fault):
     assert says
 
 
-def test_ltv_figures_are_reproducible(flow_result):
+@pytest.fixture(scope="module")
+def reruns(flow_result):
+    """The second pilot and frozen-bias runs of the core (test_ltv_figures_are_reproducible)
+    and the small and large splits' LTV runs (split_pn) side by side: each is a chain that
+    begins and ends with a single ngspice run. {name: future}; each user reads its own."""
+    dut = _tt(flow_result)[0]
+    dut_c = _tt(flow_result, "extracted_c")[0]
+
+    def again():
+        p = isf.pilot(CI / "pn_rerun" / "pilot", dut, kit.corner("tt"), phase_noise.FROZEN_POINTS)
+        return p, device_noise.measure(CI / "pn_rerun" / "noise", dut, "tt", p)
+
+    def measured(name, rs):
+        d = split(dut_c, WIRE_RUNS / f"{name}.spice", rs)
+        return d, phase_noise.measure_core(WIRE_RUNS / name, d, "tt")
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        return {"again": pool.submit(again), "small": pool.submit(measured, "small", (R_SMALL,) * len(CUTS)),
+                "large": pool.submit(measured, "large", R_LARGE)}
+
+
+def test_ltv_figures_are_reproducible(flow_result, reruns):
     """A second pilot run and a second frozen-bias run give bit-identical inputs, so the
     same figures (the kicked runs are the same decks again: deterministic by construction)."""
     dut, r = _tt(flow_result)
-    p = isf.pilot(CI / "pn_rerun" / "pilot", dut, kit.corner("tt"), phase_noise.FROZEN_POINTS)
+    p, dn = reruns["again"].result()
     assert (p.f0, p.amp, p.power) == (r.isf.pilot.f0, r.isf.pilot.amp, r.isf.pilot.power)
     assert all(np.array_equal(p.period[n], r.isf.pilot.period[n]) for n in isf.NODES)
-    dn = device_noise.measure(CI / "pn_rerun" / "noise", dut, "tt", p)
     assert [s.name for s in dn.sources] == [s.name for s in r.noise.sources]
     assert all(np.array_equal(a.S, b.S) for a, b in zip(dn.sources, r.noise.sources))
     pn = ltv.combine(phase_noise.sources(r.isf, dn), p.f0, phase_noise.HARMONICS)
@@ -431,15 +451,10 @@ def split(src, dst, rs):
 
 
 @pytest.fixture(scope="module")
-def split_pn(flow_result):
+def split_pn(reruns):
     """{'small' | 'large': (netlist, CorePn)} at tt of the flow's C view split, measured as the
-    flow measures its core."""
-    dut = _tt(flow_result, "extracted_c")[0]
-    out = {}
-    for name, rs in (("small", (R_SMALL,) * len(CUTS)), ("large", R_LARGE)):
-        d = split(dut, WIRE_RUNS / f"{name}.spice", rs)
-        out[name] = (d, phase_noise.measure_core(WIRE_RUNS / name, d, "tt"))
-    return out
+    flow measures its core (in reruns, beside the rerun of the core)."""
+    return {name: reruns[name].result() for name in ("small", "large")}
 
 
 def _L_white(pn, df=1e6):
