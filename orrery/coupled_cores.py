@@ -34,7 +34,11 @@ from . import coupled_tran, kit, ngspice
 BENCH = "coupling/cores.spice"
 RAW = "cores.raw"
 IREF = 250e-6           # A, each core's reference current (benches/lc_core_tb.cir)
-TSTOP = 30e-9           # s: start-up about 5 ns, locking a few ns more; 30 ns leaves margin
+# s: start-up about 5 ns, locking a few ns more. 20 ns (was 30) judges as 30 did: the short
+# form's cases nearest the lock edge at tt/ss/ff (either side), its rings and the rings just
+# either side of the edge, each judged over 15-20 ns and over 25-30 ns of one run: the same
+# verdicts and cores locked, link phases within 0.16 deg, junctions within 1 mV
+TSTOP = 20e-9
 WINDOW = 5e-9           # s: the last 100 cycles are measured
 KICK_AT = 10e-12        # s, first start-up kick
 QUARTER = 12.5e-12      # s, a quarter period at 20 GHz: the start phases are staggered by it
