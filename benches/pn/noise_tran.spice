@@ -24,7 +24,13 @@ source lc_core_tb.cir
 source kit_fixups.ngs
 * trrandom draws from ngspice's generator: the seed fixes every noise waveform
 setseed $seed
-tran 0.1p $tstop 0 0.25p
+* time step at most 0.5 ps (about 100 points a cycle; was 0.25 ps): 40 % less CPU. The played
+* currents are the same values (their PSD check moves by < 0.001 dB); the solver's own phase
+* noise (a noiseless run, S_d over the fit band) is 45 dB below the core's S_d at 0.5 ps (59 dB
+* at 0.25 ps), and f0 moves by 1.7e-4 (0.0015 dB in L). That f0 shift slides the oscillation
+* against the fixed 2.5 ps noise slots, so the phase path is another draw of the same noise
+* statistics (the estimator's 0.20 dB, 1 sigma, of noise_tran.CYCLES)
+tran 0.1p $tstop 0 0.5p
 let vd = v(outp) - v(outn)
 set filetype=binary
 write waves.raw $waves
