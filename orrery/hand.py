@@ -30,7 +30,8 @@ from pathlib import Path
 
 from . import coupled as cm
 from . import coupled_check as cc
-from . import kit, measure, model_report, ngspice, spec, tank, write_atomic
+from . import kit, measure, model_report, netlist, ngspice, spec, tank, write_atomic
+from .inductor import Inductor2
 
 K_B = tank.K_B  # J/K
 OFFSET = 1e6  # Hz, the spec's phase-noise offset
@@ -94,9 +95,22 @@ def analyse(tk: dict, core: dict, ron: dict) -> dict:
          "fom_min_4kT_db": fom_min_db(eta_i, eta_v, Q, F, T) + db(4)}
     # tuning: the tank's C at vtune 0 / 2.4 V plus the C the active devices add, which the
     # schematic core's f0 at 1.2 V gives against the passive tank's resonance there
+    # The coil's L rises with f (towards its self-resonance, the EM-fitted model): the tank
+    # resonates with the coil's L at its own frequency, L_d(f) = L_d(f_res) L(f) / L(f_res)
+    sz = tk["sizes"]
+    coil = Inductor2(*(netlist.spice_value(sz[k]) for k in ("coil_w", "coil_s", "coil_d")), int(sz["coil_nr"]))
+
+    def l_d(f):
+        return t["L_d_H"] * coil.inductance(f) / coil.inductance(t["f_res_Hz"])
+
     f_sch = core["f0_sch_ghz"] * 1e9
-    c_dev = t["C_total_F"] * ((t["f_res_Hz"] / f_sch) ** 2 - 1)
-    band = [1 / (2 * math.pi * math.sqrt(t["L_d_H"] * (v["C_total_F"] + c_dev))) for v in tk["tank_by_vtune"]]
+    c_dev = 1 / ((2 * math.pi * f_sch) ** 2 * l_d(f_sch)) - t["C_total_F"]
+    band = []
+    for v in tk["tank_by_vtune"]:   # each end by a few fixed-point steps
+        f = t["f_res_Hz"]
+        for _ in range(8):
+            f = 1 / (2 * math.pi * math.sqrt(l_d(f) * (v["C_total_F"] + c_dev)))
+        band.append(f)
     h.update({"C_dev_F": c_dev, "band_est_Hz": [min(band), max(band)],
               "range_est_pct": (max(band) - min(band)) / 20e9 * 100,
               "power_nominal_W": kit.VDD * i_ref * (1 + pair["mirror_ratio"])})
