@@ -202,33 +202,34 @@ reports/coupling_switch.png); CI runs its short form (tests/test_coupling.py: th
 tt, ss and ff). All at schematic level; the layout is the next issue's.
 
 - The cell `coupling_switch` (design/coupling_switch): per side two mirrored sg13_hv_pmos,
-  2 x 9 um, L 0.4 um, AC-coupled through 14 x 14 um cmims to sit at 1.7 V (a rhigh divider
+  2 x 10 um, L 0.4 um, AC-coupled through 14 x 14 um cmims to sit at 1.7 V (a rhigh divider
   from vbulk to vdd) instead of the tank's 1.2 V; gate (en: 0 V on, 2.4 V off) and n-well
   (vbulk, 2.4 V) fed through 50 kohm rhigh and tied at RF by a 5 x 5 um cmim, so they follow the
-  channel. At tt and 20 GHz per tank node: coupling Gs 1.44 mS (Bs 0.63), in-phase load Gcm
-  0.063 mS; the issue's DC-coupled switch with gate and well at AC ground, at the same 18 um:
-  Gs 0.15 mS against a Gcm of 0.38 mS (it loads an in-phase tank more than it couples).
+  channel. It was 2 x 9 um until the coil model was fitted to the EM: the higher-Q tank (Q 11.34
+  against 9.47) narrowed the ss lock edge to 1.27x the spread at 18 um (CI's short form).
 - The n-well has no junction in the device model: benches add the kit's `ddnwpsub` diode sized
   from the well a layout needs (kit DRC rule values), inside the cell's subckt, not in the
   schematic (LVS would not match it); the layout replaces it with the drawn well.
-- Lock: a transistor-level dual core (the ring's worst case: one working link and one in-phase
-  cell per core) locks up to 4.25 / 3.58 / 5.42 % tank mismatch (tt / ss / ff), 1.67 / 1.40 /
-  2.13 times the specification's 2.5 %; eq. 3.25 with the cell's conductance at the swing it carries at
-  the edge predicts 4.23 / 3.23 / 5.40 % (+0.6 / +10.8 / +0.2 %). A core counts as locked only
-  while it keeps half its free amplitude: at ss a neighbour quenches it first. Those figures
-  (reports/coupling.md) are from before the coil's TopMetal2 sheet followed each corner's RC
-  corner (15 mOhm/sq at ss, 7 at ff): CI's short form now measures 4.25 / 3.75 / 5.08 %, and
-  the model, with the switch's Gs taken at each corner's own swing (0.551 / 0.433 / 0.625 V
-  per port, half the calibrated core's amplitude), 4.23 / 3.31 / 5.36 % (+0.4 / +13.4 /
-  -5.2 %; `pytest tests/test_coupling.py`, build/ci/coupling.json).
+- Lock (`make coupling`, reports/coupling.md): a transistor-level dual core (the ring's worst
+  case: one working link and one in-phase cell per core) locks up to 4.25 / 3.58 / 5.25 % tank
+  mismatch (tt / ss / ff), 1.67 / 1.40 / 2.07 times the specification's 2.5 %; eq. 3.25 with the
+  cell's conductance at the swing it carries at the edge predicts 4.60 / 3.57 / 5.85 % (-7.6 /
+  +0.4 / -10.2 %). A core counts as locked only while it keeps half its free amplitude.
 - The ring of four at the model's worst 2.5 % pattern locks in phase at tt, ss and ff (the
-  ring_lock row, shown on the schematic view in brackets until the layout); its link phases
-  are eq. 3.73's within 1 deg. At 1.1 x the measured edge only pairs lock; at 0.9 x all four.
+  ring_lock row, shown on the schematic view in brackets until the layout); link phases 29.5 /
+  40.3 / 22.3 deg against eq. 3.73's 28.8 / 38.7 / 22.2. At 1.1 x the measured edge only pairs
+  lock; at 0.9 x all four.
 - Loading: with its ring's two cells on and in phase, the core's phase noise without the switch
-  channels (their noise cancels in the quad) is at most 0.38 dB worse in its 1/f^2 part (ss);
-  the quad gain left is 6.02 - loading - the trim residual's penalty = 5.79 / 5.60 / 5.80 dB.
-- Junctions: p+ source/drain stays at least 0.16 V below its well over the swing, at every
-  corner, on and off.
+  channels (their noise cancels in the quad) is at most 0.30 dB worse in its 1/f^2 part (ss);
+  the quad gain left is 6.02 - loading - the trim residual's penalty = 5.90 / 5.68 / 5.95 dB.
+- Junctions: p+ source/drain stays at least 0.046 V below its well over the swing, at every
+  corner, on and off (ff the closest).
+- Room for the trim bank: NOT met. With the EM-fitted coil the loaded, extraction-estimated band
+  top leaves 6.1 / 1.1 / 10.7 fF per side (tt / ss / ff) above 21 GHz, against about 11.2 fF the
+  bank needs; the bottom of the extracted band (18.68 GHz estimated) leaves too little to shift
+  the band up. The fixed cmims are already the smallest the layout draws: the band must get
+  wider (more varactor, less fixed C), which the trim bank's and the complete core's issues
+  decide. Tank B (the previous coil, d 100 um) has room (19.2 fF) but its band misses 19 GHz.
 
 ## How the steps are done, and what the kit needed
 

@@ -9,11 +9,11 @@ through resistors (orrery/coupled_tran.py), run by orrery/coupled_check.py.
 
 ![theta and a](coupled_theta_a.png)
 
-## Phase-noise penalty against r, at our tank's Q 9.47 (thesis Fig. 3.10)
+## Phase-noise penalty against r, at our tank's Q 11.34 (thesis Fig. 3.10)
 
 ![penalty](coupled_penalty.png)
 
-## Four cores at their worst 2.5 % pattern, Q 9.47, r 3.25 (thesis Fig. 3.12)
+## Four cores at their worst 2.5 % pattern, Q 11.34, r 2.71 (thesis Fig. 3.12)
 
 Every one of the 16 patterns with each tank at f0 (1 +/- 1.25 %) searched; the worst (the first
 found of the tied ones) is shown. The chain's centre link sees twice the ring's drop; the ring's
@@ -24,8 +24,8 @@ per link, sees 0.75 of the ring's.
 
 | network | worst pattern (tank f0 offsets) | patterns tied | worst link | r·I/A | theta (deg) |
 |---|---|---|---|---|---|
-| chain | [-1.25 %, -1.25 %, +1.25 %, +1.25 %] | 2 | 2-3 | 1.538 | no lock |
-| ring | [-1.25 %, -1.25 %, +1.25 %, +1.25 %] | 4 | 4-1 | 0.769 | 50.3 |
+| chain | [+1.25 %, +1.25 %, -1.25 %, -1.25 %] | 2 | 2-3 | 1.538 | no lock |
+| ring | [+1.25 %, +1.25 %, -1.25 %, -1.25 %] | 4 | 4-1 | 0.769 | 50.3 |
 | global | [-1.25 %, +1.25 %, +1.25 %, +1.25 %] | 4 | 1-2 | 0.581 | 35.5 |
 
 ## Model against transients (the short form CI runs)
