@@ -319,13 +319,18 @@ by the linear time-variant method, and checks it against a noise-driven transien
    `make pn`'s.
 
 Figures from `make pn` (reports/phase_noise.md): the RC view at its paired RC corner, vtune
-1.2 V, 32 phases per node:
+1.2 V, 32 phases per node, with the coil model fitted to the EM (coil d 112 um):
 
 | corner | L(100 kHz / 1 MHz / 10 MHz) (dBc/Hz) | FoM (dBc/Hz) | 1/f^3 corner | largest shares at 1 MHz |
 |---|---|---|---|---|
-| tt | -74.0 / -99.4 / -120.6 | -179.9 | 372 kHz | pair XM2 24 %, XM1 20 %, mirror XM4 13 % |
+| tt | -78.7 / -102.4 / -123.1 | -182.9 | 181 kHz | pair XM2 25 %, XM1 22 %, coil XL2 12 % |
 | ss | the RC view does not oscillate | - | - | - |
-| ff | -81.3 / -105.0 / -125.6 | -185.3 | 177 kHz | pair XM2 17 %, XM1 16 %, tail XM3 16 % |
+| ff | -78.7 / -105.0 / -126.7 | -185.3 | 574 kHz | mirror XM4 37 %, tail XM3 14 %, pair XM1 11 % |
+
+With the old coil model (d 100 um) the same run read tt -74.0 / -99.4 / -120.6 dBc/Hz, FoM
+-179.9, and ff -81.3 / -105.0 / -125.6, FoM -185.3. The wire model's quasi-static part holds
+the held nodes' .noise reads within 4.7 % on the tail wiring (limit 5 %), with the wiring
+capacitors driven as pins (device_noise.py).
 
 Before the RC view (`make pn` at 43701af, the C-only extraction of the layout of then):
 
@@ -341,10 +346,11 @@ the tail filter of the next core revision is where the 1/f^3 region and the stre
 are won. (The smaller fixed cmims of the co-design cost 0.4 dB of FoM at tt against the
 previous tank's -184.7, with the 1/f^3 corner up from 474 to 580 kHz: more frequency pushing
 once less fixed capacitance dilutes the pair's current-dependent capacitance.)
-Cross-check of the RC view at tt (`make pn`, 20000 cycles): transient -100.20 against LTV
--100.38 dBc/Hz for the same sources (+0.18 dB), 10x the PSD +9.95 dB; the 55 wire resistors
-alone at 10x: transient -98.35 against LTV -98.31 dBc/Hz (-0.04 dB). LTV CPU 275 s against
-1056 s for one transient (3.8x; the goal was 20x: the mirror node's kicks need 36 cycles each).
+Cross-check of the RC view at tt (`make pn`, 20000 cycles, time step at most 0.5 ps):
+transient -102.45 against LTV -103.05 dBc/Hz for the same sources (+0.60 dB), 10x the PSD
++10.19 dB; the 55 wire resistors alone at 10x: transient -101.16 against LTV -100.62 dBc/Hz
+(-0.54 dB). LTV CPU 226 s against 526 s for one transient (2.3x; the goal was 20x: the mirror
+node's kicks need 36 cycles each).
 
 ## The coupled-oscillator model and the hand analysis (today)
 

@@ -9,8 +9,8 @@ supply power of the same run (reference current included).
 
 | corner | f0 (GHz) | P (mW) | q_max (fC) | L(100 kHz) | L(1 MHz) | L(10 MHz) | FoM (dBc/Hz) | 1/f^3 corner (kHz) | largest shares at 1 MHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 19.547 | 3.39 | 88 | -74.0 | -99.4 | -120.6 | -179.9 | 372 | XM2 24 %, XM1 20 %, XM4 13 % |
-| ff | 19.714 | 3.61 | 127 | -81.3 | -105.0 | -125.6 | -185.3 | 177 | XM2 17 %, XM1 16 %, XM3 16 % |
+| tt | 19.596 | 3.42 | 103 | -78.7 | -102.4 | -123.1 | -182.9 | 181 | XM2 25 %, XM1 22 %, XL2 12 % |
+| ff | 19.756 | 3.61 | 137 | -78.7 | -105.0 | -126.7 | -185.3 | 574 | XM4 37 %, XM3 14 %, XM1 11 % |
 
 ![L(df)](pn_spectrum.png)
 
@@ -22,44 +22,44 @@ supply power of the same run (reference current included).
 
 | node | Gamma rms | Gamma mean | max abs |
 |---|---|---|---|
-| outp | 0.386 | -0.008 | 0.577 |
-| outn | 0.387 | -0.013 | 0.580 |
-| tail | 0.115 | -0.029 | 0.199 |
-| iref | 0.235 | +0.230 | 0.304 |
+| outp | 0.351 | -0.005 | 0.534 |
+| outn | 0.352 | -0.008 | 0.539 |
+| tail | 0.117 | -0.015 | 0.191 |
+| iref | 0.102 | +0.087 | 0.163 |
 
 A kick into the mirror node (iref) shifts the phase by nearly the same amount at every phase
 (a large mean): it moves the tail current for about 30 cycles (the mirror's time
 constant is about 4 to 5 cycles), and the tail current pushes the frequency. Its kicks are
 read 30 cycles later; the others 4.
 Linearity (dphi(2q) against 2 dphi(q), worst node, as a fraction of the largest shift):
-tt 6.0 %, ff 5.6 % (limit 5 %).
+tt 3.9 %, ff 3.7 % (limit 5 %).
 16 phases (what CI runs) against 32: L(1 MHz) differs by
-tt -0.21 dB, ff -0.06 dB (limit 0.5 dB).
+tt -0.26 dB, ff -0.11 dB (limit 0.5 dB).
 
 ## Device noise (tt, at f0, over the cycle)
 
 | source | nodes (weights) | mean PSD at f0 (A^2/Hz) | min .. max | flicker at 1 Hz (A^2/Hz*Hz) | share at 1 MHz (%) |
 |---|---|---|---|---|---|
-| XM3 channel | tail: +1 | 1.4e-22 | 1.34e-22 .. 1.47e-22 | 1.04e-15 | 3.7 |
-| XM3 gate | iref: +1 | 6.48e-23 | 6.46e-23 .. 6.49e-23 | 3.99e-22 | 0.7 |
-| XM1 channel | outp: +1, tail: -1 | 7.52e-23 | 4.75e-24 .. 1.44e-22 | 2.52e-15 | 19.9 |
-| XM1 gate | outn: +1, tail: -1 | 7.73e-25 | 3.15e-25 .. 9.39e-25 | 4.65e-19 | 0.2 |
-| XM2 channel | outn: +1, tail: -1 | 8.64e-23 | 4.91e-24 .. 1.71e-22 | 2.92e-15 | 24.1 |
-| XM2 gate | outp: +1, tail: -1 | 8.62e-25 | 3.21e-25 .. 1.08e-24 | 4.55e-19 | 0.3 |
-| XM4 channel | iref: +1 | 1.56e-23 | 1.55e-23 .. 1.58e-23 | 1.63e-16 | 13.3 |
-| XC2 cmim | outn: +1, outp: -1 | 1.54e-27 | 1.53e-27 .. 1.55e-27 | 0 | 0.0 |
-| XC1 cmim | outp: +1, outn: -1 | 1.54e-27 | 1.53e-27 .. 1.54e-27 | 0 | 0.0 |
-| XL1 coil | outp: +1 | 4.01e-23 | 4.01e-23 .. 4.01e-23 | 0 | 9.2 |
-| XL2 coil | outn: +1 | 4.01e-23 | 4.01e-23 .. 4.01e-23 | 0 | 10.2 |
-| XC3 varactor (outp) | outp: +1, outn: Cholesky ratio (phase, f) | 3.58e-23 | 2.55e-23 .. 4.62e-23 | 0 | 1.1 |
-| XC3 varactor (outn) | outn: +1 | 2.05e-23 | 1.45e-23 .. 2.63e-23 | 0 | 4.4 |
+| XM3 channel | tail: +1 | 1.4e-22 | 1.34e-22 .. 1.48e-22 | 1.09e-15 | 4.6 |
+| XM3 gate | iref: +1 | 6.52e-23 | 6.49e-23 .. 6.54e-23 | 4.19e-22 | 1.0 |
+| XM1 channel | outp: +1, tail: -1 | 7.47e-23 | 5.51e-25 .. 1.54e-22 | 2.3e-15 | 21.3 |
+| XM1 gate | outn: +1, tail: -1 | 7.35e-25 | 2.53e-25 .. 9.51e-25 | 3.51e-19 | 0.3 |
+| XM2 channel | outn: +1, tail: -1 | 8.65e-23 | 5.72e-25 .. 1.84e-22 | 2.67e-15 | 24.7 |
+| XM2 gate | outp: +1, tail: -1 | 8.19e-25 | 2.54e-25 .. 1.09e-24 | 3.43e-19 | 0.4 |
+| XM4 channel | iref: +1 | 1.57e-23 | 1.55e-23 .. 1.58e-23 | 1.63e-16 | 2.9 |
+| XC2 cmim | outn: +1, outp: -1 | 1.55e-27 | 1.54e-27 .. 1.56e-27 | 0 | 0.0 |
+| XC1 cmim | outp: +1, outn: -1 | 1.55e-27 | 1.54e-27 .. 1.55e-27 | 0 | 0.0 |
+| XL1 coil | outp: +1 | 3.22e-23 | 3.22e-23 .. 3.22e-23 | 0 | 9.9 |
+| XL2 coil | outn: +1 | 3.22e-23 | 3.22e-23 .. 3.22e-23 | 0 | 12.5 |
+| XC3 varactor (outp) | outp: +1, outn: Cholesky ratio (phase, f) | 3.59e-23 | 2.38e-23 .. 4.82e-23 | 0 | 1.6 |
+| XC3 varactor (outn) | outn: +1 | 2.06e-23 | 1.35e-23 .. 2.73e-23 | 0 | 5.6 |
 | Rw iref: 3 independent voltages on its pins | pin admittances (phase, f) | 6.62e-19 V^2/Hz | | 0 | 0.0 |
-| Rw outn: 5 independent voltages on its pins | pin admittances (phase, f) | 4.77e-19 V^2/Hz | | 0 | 5.8 |
-| Rw outp: 5 independent voltages on its pins | pin admittances (phase, f) | 6.09e-19 V^2/Hz | | 0 | 5.3 |
-| Rw tail: 2 independent voltages on its pins | pin admittances (phase, f) | 2.52e-19 V^2/Hz | | 0 | 1.2 |
-| Rw vdd: 2 independent voltages on its pins | pin admittances (phase, f) | 6.54e-22 V^2/Hz | | 0 | 0.2 |
+| Rw outn: 5 independent voltages on its pins | pin admittances (phase, f) | 4.77e-19 V^2/Hz | | 0 | 6.7 |
+| Rw outp: 5 independent voltages on its pins | pin admittances (phase, f) | 6.09e-19 V^2/Hz | | 0 | 6.3 |
+| Rw tail: 2 independent voltages on its pins | pin admittances (phase, f) | 2.52e-19 V^2/Hz | | 0 | 1.3 |
+| Rw vdd: 2 independent voltages on its pins | pin admittances (phase, f) | 6.54e-22 V^2/Hz | | 0 | 0.4 |
 | Rw vss: 8 independent voltages on its pins | pin admittances (phase, f) | 6.97e-19 V^2/Hz | | 0 | 0.1 |
-| Rw vtune: 1 independent voltages on its pins | pin admittances (phase, f) | 8.73e-20 V^2/Hz | | 0 | 0.2 |
+| Rw vtune: 1 independent voltages on its pins | pin admittances (phase, f) | 8.73e-20 V^2/Hz | | 0 | 0.4 |
 
 How each device is treated: see `orrery/device_noise.py` (MOS channel and gate noise read at
 the drain and the gate, quasi-static over the cycle; the coils' resistors and the cmim's
@@ -68,7 +68,7 @@ currents into outp and outn split by Cholesky at each frequency).
 The readout is checked in CI against 4kT Re(Y) of the coil model computed from its element
 values, and the varactor's against the conductance tank_parts.spice measures on its own
 copy (tests/test_phase_noise.py).
-The wire resistors (Rw <net>: one source per independent voltage on the net's device pins, orrery/device_noise.py wire_sources): the pin model's quasi-static part matches the held nodes' .noise reads within iref 1.1 %, outn 1.0 %, outp 1.2 %, tail 3.7 %, vdd 0.0 %, vss 2.2 %, vtune 0.6 % (limit 5 %).
+The wire resistors (Rw <net>: one source per independent voltage on the net's device pins, orrery/device_noise.py wire_sources): the pin model's quasi-static part matches the held nodes' .noise reads within iref 0.6 %, outn 0.5 %, outp 0.6 %, tail 4.7 %, vdd 0.0 %, vss 0.7 %, vtune 0.1 % (limit 5 %).
 
 The 1/f^3 region is the tail and mirror's flicker noise, turned into phase noise through the
 mean of the tail and mirror nodes' ISFs (the tail current pushes the frequency). That mean
@@ -76,8 +76,10 @@ moves with the corner, and the 1/f^3 corner with it:
 
 | corner | Gamma_iref mean | Gamma_tail mean | 1/f^3 corner (kHz) |
 |---|---|---|---|
-| tt | +0.230 | -0.029 | 372 |
-| ff | -0.187 | +0.010 | 177 |
+| tt | +0.087 | -0.015 | 181 |
+| ff | -0.314 | +0.023 | 574 |
+
+The hand analysis' Leeson estimate (tank Q, pair gamma, no tail or mirror noise) gives FoM -190.2 dBc/Hz. The LTV result without the tail and mirror transistors (the tank and the pair: 76 % of S_phi at 1 MHz) is L(1 MHz) -103.6 dBc/Hz, FoM -184.1 dBc/Hz: within 6.0 dB of Leeson.
 
 ## Cross-check: a noise-driven transient (tt)
 
@@ -89,14 +91,14 @@ zero crossings (orrery/noise_tran.py).
 
 | | L(1 MHz) (dBc/Hz) |
 |---|---|
-| LTV, the same sources | -100.38 |
-| noise transient | -100.20 (error +0.18 dB, limit 1) |
-| noise transient, 10x the PSD | -90.25 (moved +9.95 dB; 10 +- 0.5) |
-| LTV, the 55 wire resistors alone (the pin model of each net's wiring), PSD x 10 | -98.31 |
-| noise transient, each resistor's 4kT/R x 10 across it, nothing else | -98.35 (error -0.04 dB, limit 1) |
+| LTV, the same sources | -103.05 |
+| noise transient | -102.45 (error +0.60 dB, limit 1) |
+| noise transient, 10x the PSD | -92.26 (moved +10.19 dB; 10 +- 0.5) |
+| LTV, the 55 wire resistors alone (the pin model of each net's wiring), PSD x 10 | -100.62 |
+| noise transient, each resistor's 4kT/R x 10 across it, nothing else | -101.16 (error -0.54 dB, limit 1) |
 
-CPU: the LTV result at tt took 275 s (the pilot, reference and kicked runs and the
-frozen-bias noise; the linearity check's 2q run not counted) against 1056 s for one noise
-transient of 20000 cycles: 3.8x (goal 20x). The mirror node's kicks take
+CPU: the LTV result at tt took 226 s (the pilot, reference and kicked runs and the
+frozen-bias noise; the linearity check's 2q run not counted) against 526 s for one noise
+transient of 20000 cycles: 2.3x (goal 20x). The mirror node's kicks take
 36 cycles each (it settles in 30) against the 8 the other nodes need: 60 % of
 every kicked run's cycles.
