@@ -80,9 +80,10 @@ FAULTS = [
         why="the tail drawn 2/3 wide (w 36u -> 24u) in the layout only",
         cdl=(("MM3", "w", "36u", "24u"),)),
     LayoutFault(
-        "coil_4pct", DEVICE_PARAMS, r"LL1 inductor: d layout vs schematic 116\.480* vs 112\.0+ um", (LVS, RING),
-        why="coil LL1 drawn with d 4 % larger (112u -> 116.48u): inside the kit LVS's 5 % tolerance",
-        cdl=(("LL1", "d", "112u", "116.48u"),)),
+        "coil_4pct", DEVICE_PARAMS, r"LL1 inductor: d layout vs schematic 116\.50* vs 112\.0+ um", (LVS, RING),
+        why="coil LL1 drawn with d 4 % larger (112u -> 116.5u, the PCell's 0.5 um step): inside the kit "
+            "LVS's 5 % tolerance",
+        cdl=(("LL1", "d", "112u", "116.5u"),)),
     LayoutFault(
         "ng_halved", DEVICE_PARAMS, r"MM[12] sg13_lv_nmos: ng layout vs schematic 3 vs 6", (LVS, RING),
         why="the pair drawn with half the fingers at equal w (ng 6 -> 3): the kit LVS does not compare ng; "
