@@ -36,12 +36,15 @@ NODES = ("outp", "outn", "tail", "iref", "vdd", "vss", "0")  # lc_core nodes a s
 TS = 2.5e-12          # s, trrandom hold time: flat to 0.54 dB up to 4 f0 = 77.6 GHz
 SETTLE = 8e-9         # s, the start-up kick has died out (settles within about 5 ns)
 F0_NOMINAL = 19.4e9   # Hz, sizes tstop; the run measures its own f0
-# The S_d fit band. The core's S_d is flat (0.88 to 1.17 of A) from 10 MHz to 9.7 GHz in a
-# 56000-cycle run of white sources: phase diffusion, no floor. Up to 1 GHz it holds 3.3x the
-# bins of a 300 MHz band, so 20000 cycles give 0.20 dB (1 sigma, synthetic, 40 seeds) where
-# 10 - 300 MHz needs 56000 for 0.23 dB.
-BAND = (10e6, 1e9)
-CYCLES = 20000        # periods after SETTLE: 1-sigma error of L(1 MHz) 0.20 dB over BAND (500 s CPU)
+# The S_d fit band: where the core's S_d is flat (the 1/f^2 region of its phase noise). With
+# the coil model fitted to the EM (tank Q 11.3 against 9.5) S_d falls above about 500 MHz: the
+# C view at tt (white sources, 20000 cycles, two runs) reads tilt -0.20 / -0.24 over 10 MHz -
+# 1 GHz (limit 0.2), -0.18 up to 600 MHz, -0.01 / -0.005 up to 500 MHz, where L moves by
+# +0.2 / +0.4 dB towards the LTV figure. (The old tank's S_d was flat from 10 MHz to 9.7 GHz.)
+BAND = (10e6, 500e6)
+# periods after SETTLE: 1-sigma error of L(1 MHz) 0.23 dB over BAND (synthetic, 60 seeds; 20000
+# cycles gave 0.28 dB over this band, 0.21 over 10 MHz - 1 GHz), about 390 s CPU at tt
+CYCLES = 28000
 SEGMENT = 4096        # cycles per Welch segment: resolution f0/4096 = 4.7 MHz, 2 bins below BAND[0]
 DF = 1e6              # Hz, the offset L is reported at
 MIN_AMP = 0.1         # V, differential amplitude below which the core counts as not oscillating

@@ -179,7 +179,7 @@ def test_cross_check_refuses_other_scales(scales):
 @pytest.fixture(scope="module")
 def transients(flow_result):
     """The module's two fixed-seed noise transients side by side (CI has 2 cores; each is one
-    single-threaded ngspice run of 20000 cycles, about 500 s): the cross-check of the C-only
+    single-threaded ngspice run of noise_tran.CYCLES cycles, about 400 s): the cross-check of the C-only
     view's LTV result at tt, and the large split's wire resistors alone (the wire model's
     check). The 10x run (numerical noise does not set the result) and the RC view's own
     cross-check, its wires among its sources, run in `make pn` (three RC transients, 2.2x a C

@@ -308,8 +308,9 @@ by the linear time-variant method, and checks it against a noise-driven transien
 4. The cross-check (`benches/pn/noise_tran.spice`, `orrery/noise_tran.py`): the same
    devices' noise as stationary white sources (cycle-averaged PSD at f0), played as ngspice
    `trrandom` sources (a held Gaussian; `setseed` makes reruns bit-identical; `trnoise` is not
-   reproducible), 20000 cycles; L(1 MHz) from the zero crossings' phase increments, flat
-   over 10 MHz to 1 GHz. It must agree with the LTV result for those sources within 1 dB,
+   reproducible), 28000 cycles; L(1 MHz) from the zero crossings' phase increments, flat
+   over 10 MHz to 500 MHz (to 1 GHz before the coil's EM fit: the higher-Q tank's S_d falls
+   above about 500 MHz, orrery/noise_tran.py). It must agree with the LTV result for those sources within 1 dB,
    and 10x the PSD must move it 10 +- 0.5 dB. An RC view's wire resistors are played too, each
    across itself, and once alone at 10x. `make pn` cross-checks the RC view at tt (three
    transients of 20000 cycles, about 1100 s CPU each: 1x, 10x and the wires alone). CI
@@ -346,7 +347,7 @@ the tail filter of the next core revision is where the 1/f^3 region and the stre
 are won. (The smaller fixed cmims of the co-design cost 0.4 dB of FoM at tt against the
 previous tank's -184.7, with the 1/f^3 corner up from 474 to 580 kHz: more frequency pushing
 once less fixed capacitance dilutes the pair's current-dependent capacitance.)
-Cross-check of the RC view at tt (`make pn`, 20000 cycles, time step at most 0.5 ps):
+Cross-check of the RC view at tt (`make pn` before the band moved to 10-500 MHz: 20000 cycles, 0.5 ps):
 transient -102.45 against LTV -103.05 dBc/Hz for the same sources (+0.60 dB), 10x the PSD
 +10.19 dB; the 55 wire resistors alone at 10x: transient -101.16 against LTV -100.62 dBc/Hz
 (-0.54 dB). LTV CPU 226 s against 526 s for one transient (2.3x; the goal was 20x: the mirror
