@@ -45,7 +45,7 @@ With the 10x cross-check run still in CI it took 43.9 and, on a slower day of th
 machine, 55.8 minutes (`taskset -c 0,1 .ci/run`, 366 tests); that run now lives in `make pn`, and CI
 took 44.1 minutes at d22780b (372 tests, 43.6 of them in pytest) and 48.0 at e4c29b2 (375 tests,
 47.6 in pytest).
-At b4c6060 (with the coil's coarse Palace run, 117 s, and the slow runs side by side on the two
+At b4c6060 (with the coil's coarse Palace run, 104 s, and the slow runs side by side on the two
 cores) it took 30.7 minutes, 396 tests, 30.2 of them in pytest (`env -i CI=true HOME=<missing
 dir> ... taskset -c 0,1 bash .ci/run` on a clean clone).
 
