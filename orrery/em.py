@@ -52,15 +52,14 @@ class EmError(RuntimeError):
 
 @dataclass(frozen=True)
 class Mesh:
-    name: str
     cell: float  # um, mesh size on the conductors
     fpoint: float | None  # one frequency (Hz), or None: the adaptive sweep FSTART..FSTOP
     cores: int
 
 
 FSTART, FSTOP = 10e9, 30e9
-CONVERGED = Mesh("converged", 2.5, None, 4)
-COARSE = Mesh("coarse", 3.0, 20e9, 2)
+CONVERGED = Mesh(2.5, None, 4)
+COARSE = Mesh(3.0, 20e9, 2)
 
 
 # --- geometry ------------------------------------------------------------------------------

@@ -141,11 +141,8 @@ def fit(geometry: tuple[float, float, float, int], points: dict[float, list[tupl
     from scipy.optimize import least_squares
 
     w, s, d, n = geometry
-    ref = Inductor2(w, s, d, n)
-    lg, cg = ref.l_geometric(), ref.c_geometric()
-    sq, area = ref.length / w, ref.length * w
 
-    def model(p):
+    def model(p):   # scaled so that every free parameter is of order 1
         return (p[0], p[1] * 0.1, p[2], p[3], p[4], p[5] * 1e-9)
 
     def res(p):
@@ -161,5 +158,4 @@ def fit(geometry: tuple[float, float, float, int], points: dict[float, list[tupl
     p0 = [0.9, 0.5, 0.02, 0.5, 1.0, 1.0]
     lo, hi = [0.3, 0.0, 0.0, 0.0, 0.01, 0.0], [2.0, 5.0, 1.0, 1.5, 20.0, 1e3]
     sol = least_squares(res, p0, bounds=(lo, hi), x_scale="jac")
-    del lg, cg, sq, area
     return model(sol.x)

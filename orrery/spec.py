@@ -249,7 +249,7 @@ def _fmt(x: float) -> str:
 def render(spec: Spec, verdicts: list[Verdict]) -> str:
     corners = list(kit.CORNERS)
     out = ["SPECIFICATION  (per corner: figure on the row's view [figure on the other view])", ""]
-    head = f"{'row':18} {'class':8} {'limit':>17} {'brief':>22} " + " ".join(f"{c:>17}" for c in corners) + "  status"
+    head = f"{'row':18} {'class':8} {'limit':>17} {'specified':>22} " + " ".join(f"{c:>17}" for c in corners) + "  status"
     out += [head, "-" * len(head)]
     for v in verdicts:
         r = v.row
@@ -267,7 +267,7 @@ def render(spec: Spec, verdicts: list[Verdict]) -> str:
             out.append(f"{'':18} limit changed from the brief's {r.brief_limit:g} {r.unit}: {r.reason}")
     frozen = sum(v.row.frozen for v in verdicts)
     changed = [v.row.id for v in verdicts if v.row.changed]
-    out.append(f"FROZEN: {frozen} of {len(verdicts)} rows; limits changed from the brief: "
+    out.append(f"FROZEN: {frozen} of {len(verdicts)} rows; limits changed from the specified figures: "
                f"{', '.join(changed) if changed else 'none'} (hand analysis: reports/hand_analysis.md)")
     out.append("")
     um = unmet(verdicts)

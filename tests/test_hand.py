@@ -122,7 +122,7 @@ def test_coupling_design_point(h):
 
 
 def test_every_row_is_frozen_and_reachable_by_hand(h):
-    """Every row frozen, with the brief's figure; a row kept at the brief's figure must be
+    """Every row frozen, with the specified figure; a row kept at the specified figure must be
     reachable by the hand estimate (a binding row with margin), else it needed a revision."""
     s = spec.load()
     rows = {r.id: r for r in s.rows}

@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from orrery import kit
+from orrery import em, kit
 from orrery.inductor import Inductor2
 
 GEOMS = [(10e-6, 2.1e-6, 100e-6, 1), (6e-6, 2.1e-6, 60e-6, 1), (8e-6, 3e-6, 150e-6, 2)]
@@ -19,25 +19,8 @@ SHEETS = [(c, kit.CORNERS[c].tm2_rsq) for c in kit.CORNERS]
 def test_spice_model_matches_python(tmp_path, w, s, d, n, corner, rsq):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not on PATH")
-    shutil.copy(kit.REPO / "models" / "inductor.lib", tmp_path)
-    (tmp_path / "ind.cir").write_text(f"""* inductor model check
-.param tm2_rsq={rsq}
-.include inductor.lib
-V1 a 0 dc 0 ac 1
-X1 0 a 0 inductor w={w} s={s} d={d} nr_r={n}
-.control
-ac lin 1 20G 20G
-let z = -1/i(V1)
-let zr = real(z)
-let zi = imag(z)
-echo RESULT zr=$&zr zi=$&zi
-.endc
-.end
-""")
-    out = subprocess.run(["ngspice", "-b", "ind.cir"], cwd=tmp_path, capture_output=True, text=True).stdout
-    line = next(l for l in out.splitlines() if l.startswith("RESULT"))
-    vals = dict(kv.split("=") for kv in line.split()[1:])
-    z_spice = complex(float(vals["zr"]), float(vals["zi"]))
+    coil = {"w": f"{w * 1e6:g}u", "s": f"{s * 1e6:g}u", "d": f"{d * 1e6:g}u", "nr_r": n}
+    z_spice = em.spice_z(kit.REPO / "models" / "inductor.lib", coil, rsq, [20e9], tmp_path)[20e9]
     z_py = Inductor2(w, s, d, n, rsq).z(20e9)
     assert abs(z_spice - z_py) / abs(z_py) < 1e-3, (z_spice, z_py)
 

@@ -77,7 +77,7 @@ VDD 1.2 V, Iref 250 uA (drawn from VDD and counted in the power).
 ```
 SPECIFICATION  (per corner: figure on the row's view [figure on the other view])
 
-row                class                limit                  brief                tt                ss                ff  status
+row                class                limit              specified                tt                ss                ff  status
 ----------------------------------------------------------------------------------------------------------------------------------
 tuning_range       binding            >= 10 % >= 10 %, covers 19-21 GHz    16.23 [ 18.44]        - [     -]    17.09 [ 19.48]  unmet
 core_power         binding           <= 10 mW               <= 10 mW    3.423 [ 3.582]        - [     -]    3.609 [ 3.678]  unmet
@@ -87,7 +87,7 @@ ring_lock          binding  >= 4 cores locked             all 4 lock        - [ 
 mc_trim_penalty    binding          <= 0.8 dB              <= 0.8 dB        - [     -]                                      not measured
 core_fom_stretch   stretch     <= -188 dBc/Hz         <= -188 dBc/Hz   -183.2 [     -]                                      unmet
 quad_pn_stretch    stretch     <= -117 dBc/Hz         <= -117 dBc/Hz        - [     -]                                      not measured
-FROZEN: 8 of 8 rows; limits changed from the brief: none (hand analysis: reports/hand_analysis.md)
+FROZEN: 8 of 8 rows; limits changed from the specified figures: none (hand analysis: reports/hand_analysis.md)
 
 UNMET LIST (8 rows; released = false; gates nothing until the first release)
   - tuning_range [binding] unmet: ss: the extracted view does not oscillate (core_tran at ss: no oscillation at vtune 1.2 V)
